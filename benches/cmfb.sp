@@ -20,7 +20,7 @@ Vsteer steer 0 dc {vdd}
 * CIRCUIT
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
 xtank inp inn tankp tankn cm 0 tbpf_tank
-xcmfb cm vr ibn en test tankp tankn ctl trim vdd 0 tbpf_cmfb
+xcmfb cm vr ibn en tankp tankn ctl trim vdd 0 tbpf_cmfb
 xgm steer steer steer steer steer steer steer steer steer steer
 + code code code code code code code en test ibn tankp tankn vdd 0 tbpf_gm
 Cloadp tankp 0 0.5p

@@ -15,7 +15,7 @@ vstep tankp tankpr pwl(0 20m 5u 20m 5.01u -20m)
 etankn tankn 0 vr 0 1
 
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
-xcore tankp tankn vr vb vbs vbp en ref xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
+xcore tankp tankn vr vb vbs vbp en ref 0 xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd 0 tbpf_core
 xloop pd en vb vbs vdd 0 tbpf_loop
 cgate0 xor0 0 2f

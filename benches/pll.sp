@@ -16,7 +16,7 @@ rref refsrc ref 100
 * BLOCKS
 * The tank nodes sit on V_R, as they do at rest, and each XOR output carries its G_M cell's gate load.
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
-xcore vr vr vr vb vbs vbp en ref xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
+xcore vr vr vr vb vbs vbp en ref 0 xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd 0 tbpf_core
 xloop pd en vb vbs vdd 0 tbpf_loop
 cgate0 xor0 0 2f

@@ -15,7 +15,7 @@ vfine vb 0 pwl(0 {0.15*vdd} 2.5u {0.15*vdd} 2.51u {0.85*vdd})
 efine vbs 0 vb 0 1
 
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
-xcore vr vr vr vb vbs vbp en ref xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
+xcore vr vr vr vb vbs vbp en ref 0 xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd 0 tbpf_core
 cgate0 xor0 0 2f
 cgate1 xor1 0 2f

@@ -1,13 +1,11 @@
-.subckt tbpf_cmfb cm vr ibn en test tankp tankn ctl trim vdd vss
+.subckt tbpf_cmfb cm vr ibn en tankp tankn ctl trim vdd vss
 
 * ENABLE
-* Off in test mode as well, so run = en and not test.
+* en is the core's run, low in test mode and until both rings run.
 xidlep idle en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xidlen idle en vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrunp1 runx idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrunp2 run test runx vdd sg13_lv_pmos w=0.6u l=0.13u
-xrunn1 run idle vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrunn2 run test vss vss sg13_lv_nmos w=0.15u l=0.13u
+xrunp run idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrunn run idle vss vss sg13_lv_nmos w=0.3u l=0.13u
 xenbp enb run vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xenbn enb run vss vss sg13_lv_nmos w=0.15u l=0.13u
 

@@ -93,7 +93,7 @@ xo pd same vdd vss tbpf_core_inverter
 .ends
 
 * CORE
-.subckt tbpf_core tankp tankn vr vb vbs vbp en ref xor0 xor1 xor2 xor3 xor4
+.subckt tbpf_core tankp tankn vr vb vbs vbp en ref test xor0 xor1 xor2 xor3 xor4
 + xorb0 xorb1 xorb2 xorb3 xorb4 pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd vss
 
 * signal rings, control share on the tank nodes
