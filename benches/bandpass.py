@@ -6,9 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.response import kick_transfer
-from measure.waveform import read_wrdata
+from measure.ringdown import Q_BAND, fit_band
+from measure.waveform import period_average, read_wrdata, window
 
-MAIN_AT = 10.5e-6
+MAIN_AT = 7e-6
+REF_PERIOD = 62.5e-9
 SETTLE = 0.5e-6
 LEFTOVER = 0.1
 
@@ -28,6 +30,10 @@ at_f0, at_2f0 = abs(first.gain(ring.f0)), abs(first.gain(2 * ring.f0))
 
 print(f"code = {record['v(codeval)'][-1]:.0f}")
 print(f"f0_mhz = {ring.f0 / 1e6:.4f}")
-print(f"q = {ring.q:.3f}")
+# Q over the same band of tank swing as the tune bench, after the G_M ripple is averaged out
+band = fit_band(*period_average(*window(t, output, MAIN_AT + SETTLE, t[-1]), REF_PERIOD), *Q_BAND)
+print(f"q = {band.ring.q:.3f}")
+print(f"band_from_mv = {1000 * band.high:.2f}")
+print(f"band_to_mv = {1000 * band.low:.2f}")
 print(f"h0_db = {20 * np.log10(at_f0):.3f}")
 print(f"selectivity_db = {20 * np.log10(at_f0 / at_2f0):.3f}")

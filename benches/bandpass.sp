@@ -6,7 +6,7 @@ tbpf bandpass selectivity at the code nearest 1 MHz
 * INPUT
 * A small kick at CODE 19 gives f0 there, from which the code nearest 1 MHz is set. The main
 * kick then comes once the first ring-down has died away.
-.param find=0.15 find_at=5.5u main=0.8 main_at=10.5u width=200n
+.param find=0.15 find_at=3.8u main=0.8 main_at=7u width=200n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
 + {find_at+width+5n} {incm} {main_at} {incm} {main_at+5n} {incm+main/2} {main_at+width} {incm+main/2}
 + {main_at+width+5n} {incm})
@@ -20,12 +20,12 @@ vvtest vtest 0 dc 0.5
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(srcp) v(srcn) v(codeval) v(probe2)
-stop when time = 8.5u
-tran 0.5n 16.5u 0 0.5n
+stop when time = 6.5u
+tran 0.5n 12.5u 0 0.5n
 
 * code nearest 1 MHz, f0 squared in proportion to 14 + CODE
-meas tran first when v(probe2)=0 rise=1 from=6u
-meas tran last when v(probe2)=0 rise=2 from=6u
+meas tran first when v(probe2)=0 rise=1 from=4.3u
+meas tran last when v(probe2)=0 rise=2 from=4.3u
 let f0 = 1/(last - first)
 let newcode = floor((14 + 19)*(1e6/f0)^2 - 14 + 0.5)
 let newcode = newcode*(newcode gt 0)

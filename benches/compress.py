@@ -11,8 +11,8 @@ from measure.waveform import read_wrdata, window
 
 # Windows of the deck, in seconds
 CODES = {
-    "low": {"code": 0, "ring": (8.3e-6, 11e-6), "tone": (11e-6, 25e-6)},
-    "high": {"code": 127, "ring": (26e-6, 28e-6), "tone": (28e-6, 35e-6)},
+    "low": {"code": 0, "ring": (4.1e-6, 6.8e-6), "tone": (6.8e-6, 20.8e-6)},
+    "high": {"code": 127, "ring": (21.8e-6, 23.8e-6), "tone": (23.8e-6, 30.8e-6)},
 }
 # A ring-down that keeps nine tenths of its amplitude across its window cannot be told
 # from an oscillation.

@@ -9,12 +9,12 @@ tbpf gain compression at the lowest and highest codes
 * constant factor while the tank is linear. The first kick comes once the start-up ringing
 * has mostly died away.
 vcmp cmp 0 dc {incm}
-vkickp kickp cmp pwl(0 0 8u 0 8.005u {kick/2} 8.2u {kick/2} 8.205u 0
-+ 25.2u 0 25.205u {kick/2} 25.4u {kick/2} 25.405u 0)
+vkickp kickp cmp pwl(0 0 3.8u 0 3.805u {kick/2} 4u {kick/2} 4.005u 0
++ 21u 0 21.005u {kick/2} 21.2u {kick/2} 21.205u 0)
 vtonep srcp kickp sin(0 0 1meg)
 vcmn cmn 0 dc {incm}
-vkickn kickn cmn pwl(0 0 8u 0 8.005u {-kick/2} 8.2u {-kick/2} 8.205u 0
-+ 25.2u 0 25.205u {-kick/2} 25.4u {-kick/2} 25.405u 0)
+vkickn kickn cmn pwl(0 0 3.8u 0 3.805u {-kick/2} 4u {-kick/2} 4.005u 0
++ 21u 0 21.005u {-kick/2} 21.2u {-kick/2} 21.205u 0)
 vtonen srcn kickn sin(0 0 1meg)
 vtest test 0 dc 0
 vvtest vtest 0 dc 0.5
@@ -23,17 +23,17 @@ vvtest vtest 0 dc 0.5
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(srcp) v(srcn)
-stop when time = 11u
-stop when time = 25u
-stop when time = 28u
-tran 0.5n 35u 0 0.5n
+stop when time = 6.8u
+stop when time = 20.8u
+stop when time = 23.8u
+tran 0.5n 30.8u 0 0.5n
 
 * LOWEST CODE
 * f0 from the ring-down before the tone: the strongest line on a 50 kHz grid, then the
 * turn of its phase between the first and last periods of the window. The grid starts
 * above 1/(to - from), so that a period fits the window.
-let from = 8.3u
-let to = 11u
+let from = 4.1u
+let to = 6.8u
 let lowest = 0.4e6
 let highest = 1.2e6
 let spacing = 0.05e6
@@ -69,24 +69,24 @@ repeat 3
   let f = f + (lowest - f)*(f lt lowest) + (highest - f)*(f gt highest)
 end
 let f0low = f
-* 30 mV to 0.4 V differential from 11 to 25 us. The SIN damping factor is negative, so
+* 30 mV to 0.4 V differential from 6.8 to 20.8 us. The SIN damping factor is negative, so
 * the tone grows.
 let half = 15m
 let decay = -ln(0.4/0.03)/14u
-alter @vtonep[sin] = [ 0 $&half $&f0low 11u $&decay ]
+alter @vtonep[sin] = [ 0 $&half $&f0low 6.8u $&decay ]
 let half = -half
-alter @vtonen[sin] = [ 0 $&half $&f0low 11u $&decay ]
+alter @vtonen[sin] = [ 0 $&half $&f0low 6.8u $&decay ]
 resume
 
-* tone off at 25 us, and CODE to 127
-alter @vtonep[sin] = [ 0 0 $&f0low 11u 0 ]
-alter @vtonen[sin] = [ 0 0 $&f0low 11u 0 ]
+* tone off at 20.8 us, and CODE to 127
+alter @vtonep[sin] = [ 0 0 $&f0low 6.8u 0 ]
+alter @vtonen[sin] = [ 0 0 $&f0low 6.8u 0 ]
 alter vcode dc = 127
 resume
 
 * HIGHEST CODE
-let from = 26u
-let to = 28u
+let from = 21.8u
+let to = 23.8u
 let lowest = 0.8e6
 let highest = 3e6
 let spacing = 0.1e6
@@ -122,15 +122,15 @@ repeat 3
   let f = f + (lowest - f)*(f lt lowest) + (highest - f)*(f gt highest)
 end
 let f0high = f
-* 50 mV to 1 V differential from 28 to 35 us
+* 50 mV to 1 V differential from 23.8 to 30.8 us
 let half = 25m
 let decay = -ln(20)/7u
-alter @vtonep[sin] = [ 0 $&half $&f0high 28u $&decay ]
+alter @vtonep[sin] = [ 0 $&half $&f0high 23.8u $&decay ]
 let half = -half
-alter @vtonen[sin] = [ 0 $&half $&f0high 28u $&decay ]
+alter @vtonen[sin] = [ 0 $&half $&f0high 23.8u $&decay ]
 resume
 
-let tone = f0low*(time lt 25u) + f0high*(time ge 25u)
+let tone = f0low*(time lt 20.8u) + f0high*(time ge 20.8u)
 wrdata compress.txt v(srcp) v(srcn) v(outp) v(outn) tone
 rusage time
 .endc

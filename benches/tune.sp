@@ -2,28 +2,31 @@ tbpf tuning range, Q, start-up and power
 .include ../cells/tbpf.spice
 .include macro.inc
 .param code=0 incm=0.6 kick=0.6 width=200n
+.param low_at=3.8u mid_at=10.5u high_at=15u
 
 * INPUT, one short kick for each ring-down: the lowest code, the code nearest 1 MHz, then the highest
-vinp srcp 0 pwl(0 {incm} 6u {incm} {6u+5n} {incm+kick/2} {6u+width} {incm+kick/2} {6u+width+5n} {incm}
-+ 12u {incm} {12u+5n} {incm+kick/2} {12u+width} {incm+kick/2} {12u+width+5n} {incm}
-+ 17.5u {incm} {17.5u+5n} {incm+kick/2} {17.5u+width} {incm+kick/2} {17.5u+width+5n} {incm})
-vinn srcn 0 pwl(0 {incm} 6u {incm} {6u+5n} {incm-kick/2} {6u+width} {incm-kick/2} {6u+width+5n} {incm}
-+ 12u {incm} {12u+5n} {incm-kick/2} {12u+width} {incm-kick/2} {12u+width+5n} {incm}
-+ 17.5u {incm} {17.5u+5n} {incm-kick/2} {17.5u+width} {incm-kick/2} {17.5u+width+5n} {incm})
+vinp srcp 0 pwl(0 {incm} {low_at} {incm} {low_at+5n} {incm+kick/2} {low_at+width} {incm+kick/2}
++ {low_at+width+5n} {incm} {mid_at} {incm} {mid_at+5n} {incm+kick/2} {mid_at+width} {incm+kick/2}
++ {mid_at+width+5n} {incm} {high_at} {incm} {high_at+5n} {incm+kick/2} {high_at+width} {incm+kick/2}
++ {high_at+width+5n} {incm})
+vinn srcn 0 pwl(0 {incm} {low_at} {incm} {low_at+5n} {incm-kick/2} {low_at+width} {incm-kick/2}
++ {low_at+width+5n} {incm} {mid_at} {incm} {mid_at+5n} {incm-kick/2} {mid_at+width} {incm-kick/2}
++ {mid_at+width+5n} {incm} {high_at} {incm} {high_at+5n} {incm-kick/2} {high_at+width} {incm-kick/2}
++ {high_at+width+5n} {incm})
 vtest test 0 dc 0
 vvtest vtest 0 dc 0.5
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval) v(probe2)
-stop when time = 11.5u
-stop when time = 17u
-tran 0.5n 20.5u 0 0.5n
+save v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval) v(probe2)
+stop when time = 10.45u
+stop when time = 14.95u
+tran 0.5n 18u 0 0.5n
 
 * code nearest 1 MHz, from f0 at the lowest code and f0 squared in proportion to 14 + CODE
-meas tran first when v(probe2)=0 rise=1 from=6.5u
-meas tran last when v(probe2)=0 rise=2 from=6.5u
+meas tran first when v(probe2)=0 rise=1 from=4.5u
+meas tran last when v(probe2)=0 rise=2 from=4.5u
 let f0low = 1/(last - first)
 let newcode = floor(14*(1e6/f0low)^2 - 14 + 0.5)
 let newcode = newcode*(newcode gt 0)
@@ -36,7 +39,7 @@ resume
 alter vcode dc = 127
 resume
 
-wrdata tune.txt v(outp) v(outn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval)
+wrdata tune.txt v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval)
 rusage time
 .endc
 .end

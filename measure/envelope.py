@@ -1,7 +1,7 @@
 import numpy as np
 
 from measure.lock import rising_edges
-from measure.waveform import as_series, uniform
+from measure.waveform import as_series, period_average, uniform
 
 
 def swing(t, v):
@@ -31,3 +31,22 @@ def swing(t, v):
         raise ValueError("the swing neither grows nor decays")
     q = np.pi * f0 * (edges[-2] - edges[0]) / np.log(first / last)
     return f0, q, last / first
+
+
+def oscillates(t, v, period, growth_limit=1.5):
+    """True where the swing grows by growth_limit or more across the record and its last
+    cycle stands above the ripple, with the swing's Q (negative where it grows).
+
+    The swing is taken after an average over one ring period, and the ripple is what that
+    average removed, peak to peak. A ring-down that has died into the ripple can seem to
+    grow, so a last cycle below the ripple never counts as growth.
+    """
+    t, v = as_series(t, v)
+    smooth_t, smooth_v = period_average(t, v, period)
+    ripple = np.ptp(v[(t >= smooth_t[0]) & (t <= smooth_t[-1])]
+                    - np.interp(t[(t >= smooth_t[0]) & (t <= smooth_t[-1])], smooth_t, smooth_v))
+    f0, q, growth = swing(smooth_t, smooth_v)
+    tu, vu = uniform(smooth_t, smooth_v, (smooth_t[-1] - smooth_t[0]) / 20000)
+    last_cycle = tu >= tu[-1] - 1 / f0
+    last = np.ptp(vu[last_cycle])
+    return bool(growth >= growth_limit and last > ripple), q

@@ -9,6 +9,9 @@ from measure.waveform import as_series, uniform
 MIN_CYCLES = 3
 MAX_RMS_ERROR = 0.1  # of the envelope at its largest
 
+# Peak differential tank swing over which every bench fits Q, in V.
+Q_BAND = (40e-3, 15e-3)
+
 
 @dataclass(frozen=True)
 class Ringdown:
@@ -143,3 +146,52 @@ def fit_ringdown(t, v):
     return Ringdown(f0=float(frequency), q=float(q), amplitude=float(amplitude),
                     phase=float(math.atan2(-b, a)), offset=float(offset),
                     rms_error=rms_error, start=float(t[0]))
+
+
+@dataclass(frozen=True)
+class BandFit:
+    ring: Ringdown    # the fit over the band
+    high: float       # V, fitted envelope at the band's start
+    low: float        # V, fitted envelope at the band's end
+    cycles: float     # whole record's cycles in the band
+
+
+def fit_band(t, v, high, low, min_cycles=MIN_CYCLES):
+    """Fit a ring-down over the span where its envelope falls from high to low.
+
+    Q of the tank moves with its swing, so benches that compare Q fit the same band of
+    amplitude. The span comes from a first fit of the whole record and is narrowed twice.
+    A band that holds fewer than min_cycles is widened towards low amplitude, and where the
+    record ends first it is widened towards high amplitude, down to the record's start.
+    The band actually fitted is returned beside the fit.
+    """
+    if not 0 < low < high:
+        raise ValueError(f"band must run from a higher to a lower amplitude, got {high} to {low}")
+    t, v = as_series(t, v)
+    ring = fit_ringdown(t, v)
+    if ring.q <= 0:
+        raise ValueError(f"the swing grows (Q {ring.q:.3g}), so it has no band to fit")
+    for _ in range(2):
+        rate = np.pi * ring.f0 / ring.q
+
+        def crossing(level):
+            return ring.start + np.log(ring.amplitude / level) / rate
+
+        start = max(t[0], crossing(high))
+        stop = min(t[-1], crossing(low))
+        # A little over min_cycles, so that rounding cannot leave the refit short.
+        wanted = 1.02 * min_cycles / ring.f0
+        shortfall = wanted - (stop - start)
+        if shortfall > 0:
+            stop = min(t[-1], stop + shortfall)
+            start = max(t[0], stop - wanted)
+        if stop - start < MIN_CYCLES / ring.f0:
+            raise ValueError(f"the record holds {(t[-1] - start) * ring.f0:.1f} cycles below "
+                             f"{1000 * high:.3g} mV, need {MIN_CYCLES}")
+        keep = (t >= start) & (t <= stop)
+        ring = fit_ringdown(t[keep], v[keep])
+        if ring.q <= 0:
+            raise ValueError(f"the swing grows within the band (Q {ring.q:.3g})")
+    envelope_end = ring.amplitude * np.exp(-np.pi * ring.f0 * (stop - start) / ring.q)
+    return BandFit(ring=ring, high=float(ring.amplitude), low=float(envelope_end),
+                   cycles=float((stop - start) * ring.f0))

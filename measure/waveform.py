@@ -93,3 +93,36 @@ def window(t, v, start, stop):
         raise ValueError(f"window {start} s to {stop} s holds "
                          f"{np.count_nonzero(keep)} points, need {MIN_POINTS}")
     return t[keep], v[keep]
+
+
+def period_average(t, v, period):
+    """Centred moving average of v over one period, on a uniform grid of period/64.
+
+    A record of a tank whose G_M switches with the rings carries ripple at multiples of the
+    ring frequency, and an average over one ring period removes it while a tone far below
+    that frequency keeps its phase and nearly all of its amplitude.
+    """
+    t, v = as_series(t, v)
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, got {period}")
+    step = period / 64
+    tu, vu = uniform(t, v, step)
+    if tu.size <= 64:
+        raise ValueError(f"record of {t[-1] - t[0]:.3g} s is not longer than one period")
+    # Trapezoidal weights over exactly one period.
+    weights = np.ones(65)
+    weights[[0, -1]] = 0.5
+    weights /= weights.sum()
+    return tu[32:-32], np.convolve(vu, weights, mode="valid")
+
+
+def excursion(t, v, final):
+    """How far v strays from final beyond the distance at which it starts.
+
+    A node that settles straight from its starting level gives zero, and one that
+    overshoots or runs away first gives the size of that detour.
+    """
+    t, v = as_series(t, v)
+    if not np.isfinite(final):
+        raise ValueError(f"final level must be finite, got {final}")
+    return float(max(0.0, np.max(np.abs(v - final)) - abs(v[0] - final)))

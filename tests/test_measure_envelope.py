@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.envelope import swing
+from measure.envelope import oscillates, swing
 
 
 def ring(f0, q, stop=20e-6, points=40001):
@@ -41,3 +41,47 @@ def test_garbled_input_fails():
         swing(t, v)
     with pytest.raises(ValueError):
         swing(t[:-1], v)
+
+
+RING_PERIOD = 62.5e-9
+
+
+def with_ripple(t, v, ripple):
+    return v + ripple / 2 * np.sin(2 * np.pi * 160e6 * t)
+
+
+def test_growing_swing_oscillates():
+    t, v = ring(1.2e6, -15.0)
+    grows, q = oscillates(t, with_ripple(t, v, 4e-3), RING_PERIOD)
+    assert grows
+    assert q == pytest.approx(-15.0, rel=0.05)
+
+
+def test_decaying_swing_does_not_oscillate():
+    t, v = ring(1.2e6, 15.0)
+    grows, q = oscillates(t, with_ripple(t, v, 4e-3), RING_PERIOD)
+    assert not grows
+    assert q == pytest.approx(15.0, rel=0.05)
+
+
+def test_swing_that_died_into_ripple_does_not_oscillate():
+    # A slow beat 20 times below the ripple grows across the record once the ring-down is gone.
+    t, v = ring(1.2e6, 3.0)
+    beat = 0.2e-3 * (t / t[-1]) * np.sin(2 * np.pi * 1.2e6 * t)
+    grows, _ = oscillates(t, with_ripple(t, v + beat, 4e-3), RING_PERIOD)
+    assert not grows
+    t2, v2 = ring(1.2e6, 1e9)
+    small = 1e-3 * (t2 / t2[-1]) * np.sin(2 * np.pi * 1.2e6 * t2)
+    grows, _ = oscillates(t2, with_ripple(t2, small, 4e-3), RING_PERIOD)
+    assert not grows
+    grows, _ = oscillates(t2, with_ripple(t2, 10 * small, 4e-3), RING_PERIOD)
+    assert grows
+
+
+def test_oscillation_check_refuses_garbled_input():
+    t, v = ring(1e6, 10.0)
+    v[10] = np.inf
+    with pytest.raises(ValueError):
+        oscillates(t, v, RING_PERIOD)
+    with pytest.raises(ValueError):
+        oscillates(t, v[:-1], RING_PERIOD)

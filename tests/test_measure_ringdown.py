@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.ringdown import fit_ringdown
+from measure.ringdown import fit_band, fit_ringdown
 
 
 def ringdown(f0, q, amplitude, duration=30e-6, ripple=0.03, seed=1):
@@ -71,3 +71,43 @@ def test_short_record_with_a_slow_line():
     fit = fit_ringdown(t, v)
     assert fit.f0 == pytest.approx(1.0e6, rel=0.005)
     assert fit.q == pytest.approx(10.5, rel=0.05)
+
+
+def soft_ringdown(f0, q_large, q_small, knee, amplitude, duration=40e-6, step=2e-9):
+    # Q is q_large while the envelope is above knee and q_small below it.
+    t = np.arange(0, duration, step)
+    envelope = np.empty_like(t)
+    level = amplitude
+    for index in range(t.size):
+        envelope[index] = level
+        rate = np.pi * f0 / (q_large if level > knee else q_small)
+        level *= np.exp(-rate * step)
+    return t, envelope * np.cos(2 * np.pi * f0 * t)
+
+
+def test_band_fit_takes_q_of_its_band():
+    t, v = soft_ringdown(1.1e6, 12.0, 30.0, 40e-3, 150e-3)
+    small = fit_band(t, v, 30e-3, 10e-3)
+    large = fit_band(t, v, 150e-3, 50e-3)
+    assert small.ring.q == pytest.approx(30.0, rel=0.03)
+    assert large.ring.q == pytest.approx(12.0, rel=0.05)
+    assert small.high == pytest.approx(30e-3, rel=0.1)
+    assert small.low == pytest.approx(10e-3, rel=0.1)
+    assert small.cycles > 4
+
+
+def test_band_fit_widens_a_short_band():
+    t, v = ringdown(0.7e6, 4.0, 60e-3, duration=20e-6, ripple=0.0)
+    fit = fit_band(t, v, 40e-3, 30e-3, min_cycles=4)
+    assert fit.cycles == pytest.approx(4.08, rel=0.01)
+    assert fit.ring.q == pytest.approx(4.0, rel=0.01)
+
+
+def test_band_fit_refuses_bad_bands_and_growth():
+    t, v = ringdown(1e6, 10.0, 20e-3)
+    with pytest.raises(ValueError):
+        fit_band(t, v, 10e-3, 30e-3)
+    with pytest.raises(ValueError):
+        fit_band(*ringdown(1e6, -20.0, 1e-3), 30e-3, 10e-3)
+    with pytest.raises(ValueError):
+        fit_band(*ringdown(1e6, 10.0, 20e-3, duration=2.5e-6), 30e-3, 10e-3)
