@@ -4,23 +4,28 @@
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* INPUT MIRROR
-* Wide-swing cascode: uncascoded sinks moved the copies by 4 to 6 % from 1.08 to 1.32 V.
+* INPUT STACK
+* The pin current runs through the tail unit diodes, so ibn is IBIAS/34 a unit with no mirror
+* in between. The cascode above them sets the pin voltage (0.33 to 0.76 V), and the copies share
+* its gate, so their sinks see the unit diodes' drain voltage.
+* While EN is low, ibn is pulled to vdd and the diodes are cut from it, so every sink on ibn
+* holds its own drain at vss and nothing below it floats.
+xinputc ibias ibias ibnd vss sg13_lv_nmos w=0.5u l=2u m=34     $ sets the copies' cascode gate
+xibn ibnd ibn vss vss sg13_lv_nmos w=0.5u l=4u m=34            $ 0.147 uA a unit
+xibnpass ibnd en ibn vss sg13_lv_nmos w=0.5u l=0.13u
+xibnoff ibn en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * With EN low the pin is shorted to vss, because an ideal source feeds it.
-xinputc ibias ibias inputs vss sg13_lv_nmos w=1.5u l=4u m=2
-xinput inputs ibias vss vss sg13_lv_nmos w=1.5u l=4u m=2       $ 5 uA
-xinputoff ibias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsinkrefc pref ibias refs vss sg13_lv_nmos w=1.5u l=4u
-xsinkref refs ibias vss vss sg13_lv_nmos w=1.5u l=4u           $ 2.5 uA
-xsinkvbpc vbp ibias vbps vss sg13_lv_nmos w=1.2u l=4u
-xsinkvbp vbps ibias vss vss sg13_lv_nmos w=1.2u l=4u           $ 2.0 uA
+xinputoff ibias enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsinkrefc pref ibias refs vss sg13_lv_nmos w=0.5u l=2u m=17
+xsinkref refs ibn vss vss sg13_lv_nmos w=0.5u l=4u m=17        $ 2.5 uA
+xsinkvbpc vbp ibias vbps vss sg13_lv_nmos w=0.5u l=2u m=14
+xsinkvbp vbps ibn vss vss sg13_lv_nmos w=0.5u l=4u m=14        $ 2.06 uA
 
 * PMOS REFERENCE
-xpref pref pref vdd vdd sg13_lv_pmos w=2u l=4u
+xpref pref pref vdd vdd sg13_lv_pmos w=2u l=2u                 $ short, for the sink cascode's headroom at slow
 xprefoff pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsourcevr vr pref vdd vdd sg13_lv_pmos w=2u l=4u m=2           $ 5 uA
-xsourceibn ibn pref vdd vdd sg13_lv_pmos w=2u l=4u m=2         $ 5 uA
-xsourcevrt vrt pref vdd vdd sg13_lv_pmos w=2u l=4u m=4         $ 10 uA
+xsourcevr vr pref vdd vdd sg13_lv_pmos w=2u l=2u m=2           $ 5 uA
+xsourcevrt vrt pref vdd vdd sg13_lv_pmos w=2u l=2u m=4         $ 10 uA
 
 * V_R
 xvr vr vr vss vss sg13_lv_nmos w=1.5u l=4u                     $ control share density
@@ -51,10 +56,6 @@ xpush hold sensed vdd vdd sg13_lv_pmos w=2u l=4u               $ half current
 xpullc hold cascode pull vss sg13_lv_nmos w=2u l=4u
 xpull pull fold vss vss sg13_lv_nmos w=2u l=4u
 
-* TAIL UNIT
-xibn ibn ibn vss vss sg13_lv_nmos w=0.5u l=4u m=34             $ 0.147 uA a unit
-xibnoff ibn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-
 * PULL-UP BIAS
 * Decoupled to vdd, so the pull-up V_SG stays fixed when the supply moves.
 xvbp vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u                    $ 2.0 uA, 25 uA in each ring stage
@@ -64,4 +65,5 @@ xdecouple vbp vdd cap_cmim w=25.8u l=25.8u                     $ 1 pF
 * WIRES
 cwirevr vr vss 10f                                             $ estimated wire load
 cwireibn ibn vss 10f                                           $ estimated wire load
+cwireenb enb vss 3f                                            $ estimated wire load
 .ends

@@ -1,11 +1,12 @@
 * SWITCHED G_M CELL
 * xor high steers the whole tail out of tankp, so tankp gets -I_tail/2 and tankn +I_tail/2.
-.subckt tbpf_gm_cell xor xorb tail vgp tankp tankn vdd vss
-xhalfp tankp vgp vdd vdd sg13_lv_pmos w=2u l=2u      $ half-tail, I_tail/2
-xhalfn tankn vgp vdd vdd sg13_lv_pmos w=2u l=2u      $ half-tail, I_tail/2
-xsteerp tankp xor common vss sg13_lv_nmos w=1u l=0.13u   $ current switch, gate at full swing
-xsteern tankn xorb common vss sg13_lv_nmos w=1u l=0.13u
-xtail common tail vss vss sg13_lv_nmos w=4u l=2u     $ I_tail up to 21 uA, V_DS above 0.15 V at fast
+* The tail is cascoded from the same gate pair as its reference in tbpf_gm.
+.subckt tbpf_gm_cell xor xorb vgn vgc tankp tankn vss
+xsteerp tankp xor common vss sg13_lv_nmos w=8u l=0.13u   $ wide, so the cascode keeps its V_DS at slow
+xsteern tankn xorb common vss sg13_lv_nmos w=8u l=0.13u
+xtail tailmid vgn vss vss sg13_lv_nmos w=4u l=8u m=4     $ I_tail up to 24 uA
+xtailc common vgc tailmid vss sg13_lv_nmos w=8u l=1u m=4
+cwirecommon common vss 3f                                $ estimated wire load
 .ends
 
 * LOSS SWITCH
@@ -15,13 +16,14 @@ xinvp off on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinvn off on vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpass a on b vss sg13_lv_nmos w=1u l=0.13u          $ under 3 kOhm against a 122 kOhm half
 xpassp a off b vdd sg13_lv_pmos w=2u l=0.13u
+cwireoff off vss 3f                                 $ estimated wire load
 .ends
 
 * G_M
 .subckt tbpf_gm xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
 + code0 code1 code2 code3 code4 code5 code6 en test ibn tankp tankn vdd vss
 
-* enable, low in test mode
+* ENABLE, low in test mode
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xonp1 onx enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -31,39 +33,89 @@ xonn2 on test vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffp off on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffn off on vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* tail DAC, (14 + CODE) units of IBIAS/34
-xfixed dac ibn vss vss sg13_lv_nmos w=0.5u l=4u m=14
-xu0 s0 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=1
-xu1 s1 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=2
-xu2 s2 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=4
-xu3 s3 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
-xu4 s4 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=16
-xu5 s5 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=32
-xu6 s6 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=64
-xs0 dac code0 s0 vss sg13_lv_nmos w=0.5u l=0.13u
-xs1 dac code1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
-xs2 dac code2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
-xs3 dac code3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
-xs4 dac code4 s4 vss sg13_lv_nmos w=1u l=0.13u
-xs5 dac code5 s5 vss sg13_lv_nmos w=2u l=0.13u
-xs6 dac code6 s6 vss sg13_lv_nmos w=4u l=0.13u
-xson vgp on dac vss sg13_lv_nmos w=4u l=0.13u
+* DAC CASCODE BIAS
+* vcas sits one cascode V_GS above a unit diode at the unit density, so the DAC sinks see the
+* drain voltage of the ibn diodes. The stack takes its current from a sink cascoded by vcas
+* itself, and xgenstart carries that sink while vcas is still low. vcas is held at vss while
+* the G_M is off, which turns the whole DAC off.
+xgensink genmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
+xgencascode genx vcas genmid vss sg13_lv_nmos w=0.3u l=4u m=8
+xgenstart genx ibn genmid vss sg13_lv_nmos w=0.15u l=1u
+xgenon pgen on genx vss sg13_lv_nmos w=1u l=0.13u
+xgenp pgen pgen vdd vdd sg13_lv_pmos w=1u l=4u
+xgenpoff pgen on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xgencopy vcas pgen vdd vdd sg13_lv_pmos w=1u l=4u
+xcasdiode vcas vcas casmid vss sg13_lv_nmos w=0.3u l=4u m=8
+xcasunit casmid casmid vss vss sg13_lv_nmos w=0.5u l=4u m=8
+xcasoff vcas off vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcasmidoff casmid off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* PMOS side, half-tails are copies at half width
-xdiodep vgp vgp vdd vdd sg13_lv_pmos w=2u l=2u m=2
-xoffgp vgp on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xcopy vgn vgp vdd vdd sg13_lv_pmos w=2u l=2u m=2
+* TAIL DAC, (14 + CODE) units of IBIAS/34
+xfixed fixedmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=14
+xfixedc vgp vcas fixedmid vss sg13_lv_nmos w=0.3u l=4u m=14
+xu0 m0 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=1
+xu1 m1 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=2
+xu2 m2 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=4
+xu3 m3 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
+xu4 m4 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=16
+xu5 m5 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=32
+xu6 m6 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=64
+xc0 s0 vcas m0 vss sg13_lv_nmos w=0.3u l=4u m=1
+xc1 s1 vcas m1 vss sg13_lv_nmos w=0.3u l=4u m=2
+xc2 s2 vcas m2 vss sg13_lv_nmos w=0.3u l=4u m=4
+xc3 s3 vcas m3 vss sg13_lv_nmos w=0.3u l=4u m=8
+xc4 s4 vcas m4 vss sg13_lv_nmos w=0.3u l=4u m=16
+xc5 s5 vcas m5 vss sg13_lv_nmos w=0.3u l=4u m=32
+xc6 s6 vcas m6 vss sg13_lv_nmos w=0.3u l=4u m=64
 
-* NMOS side, tails are full copies
-xdioden vgn vgn vss vss sg13_lv_nmos w=4u l=2u
-xoffgn vgn off vss vss sg13_lv_nmos w=0.3u l=0.13u
+* CODE SWITCHES
+* A bit that is low dumps its units into vdd instead of leaving them at vss. The off switch then
+* has its source above its gate, because at 125 C a switch with V_GS = 0 and 1 V across it
+* leaked 3 % of the lowest code's current into vgp.
+xs0 vgp code0 s0 vss sg13_lv_nmos w=0.5u l=0.13u
+xs1 vgp code1 s1 vss sg13_lv_nmos w=0.5u l=0.13u
+xs2 vgp code2 s2 vss sg13_lv_nmos w=0.5u l=0.13u
+xs3 vgp code3 s3 vss sg13_lv_nmos w=0.5u l=0.13u
+xs4 vgp code4 s4 vss sg13_lv_nmos w=1u l=0.13u
+xs5 vgp code5 s5 vss sg13_lv_nmos w=2u l=0.13u
+xs6 vgp code6 s6 vss sg13_lv_nmos w=4u l=0.13u
+xd0 s0 code0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xd1 s1 code1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xd2 s2 code2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xd3 s3 code3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xd4 s4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xd5 s5 code5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xd6 s6 code6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* cells
-xcell0 xor0 xorb0 vgn vgp tankp tankn vdd vss tbpf_gm_cell
-xcell1 xor1 xorb1 vgn vgp tankp tankn vdd vss tbpf_gm_cell
-xcell2 xor2 xorb2 vgn vgp tankp tankn vdd vss tbpf_gm_cell
-xcell3 xor3 xorb3 vgn vgp tankp tankn vdd vss tbpf_gm_cell
-xcell4 xor4 xorb4 vgn vgp tankp tankn vdd vss tbpf_gm_cell
+* PMOS MIRROR
+* Long devices, because the copy's drain sits up to 0.85 V away from the diode's.
+xdiodep vgp vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32      $ V_SG under 0.57 V at slow, CODE 127
+xoffgp vgp on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xcopy vgc vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32
+
+* TAIL REFERENCE
+* The stack's cascode is twice as wide as a tail's. The tails' cascodes see the tank level on
+* their drains and their sources rise with it, and the lower vgc takes that back.
+xdiodec vgc vgc vgn vss sg13_lv_nmos w=8u l=1u m=8
+xdioden vgn vgn vss vss sg13_lv_nmos w=4u l=8u m=4
+xoffgc vgc off vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoffgn vgn off vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* HALF-TAILS
+* Their own quarter-current reference, so that the DAC's PMOS mirror carries no tank load.
+xhalfrefc vgh vgc hrefmid vss sg13_lv_nmos w=8u l=1u
+xhalfref hrefmid vgn vss vss sg13_lv_nmos w=4u l=8u
+xhalfdiode vgh vgh vdd vdd sg13_lv_pmos w=1u l=2u
+xhalfoff vgh on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xhalfp tankp vgh vdd vdd sg13_lv_pmos w=1u l=2u m=10     $ 2.5 I_tail, five half-tails
+xhalfn tankn vgh vdd vdd sg13_lv_pmos w=1u l=2u m=10
+
+* CELLS
+xcell0 xor0 xorb0 vgn vgc tankp tankn vss tbpf_gm_cell
+xcell1 xor1 xorb1 vgn vgc tankp tankn vss tbpf_gm_cell
+xcell2 xor2 xorb2 vgn vgc tankp tankn vss tbpf_gm_cell
+xcell3 xor3 xorb3 vgn vgc tankp tankn vss tbpf_gm_cell
+xcell4 xor4 xorb4 vgn vgc tankp tankn vss tbpf_gm_cell
 
 * CODE-SCALED LOSS
 * The rings' phase lag gives the gyrator a negative conductance that grows with 1/L, and at the top
@@ -83,9 +135,14 @@ xloss6p tankp loss6p vss rppd w=0.5u l=240.3u b=0            $ 64 units
 xloss6n loss6n tankn vss rppd w=0.5u l=240.3u b=0
 xswitch6 loss6p loss6n code6 vdd vss tbpf_gm_switch
 
-* estimated wire loads
-cwgp vgp vss 20f
-cwgn vgn vss 20f
-cwp tankp vss 15f
-cwn tankn vss 15f
+* WIRES
+cwgp vgp vss 20f                                             $ estimated wire load
+cwgn vgn vss 20f                                             $ estimated wire load
+cwgc vgc vss 10f                                             $ estimated wire load
+cwcas vcas vss 10f                                           $ estimated wire load
+cwp tankp vss 15f                                            $ estimated wire load
+cwn tankn vss 15f                                            $ estimated wire load
+cwenb enb vss 3f                                             $ estimated wire load
+cwon on vss 5f                                               $ estimated wire load
+cwoff off vss 5f                                             $ estimated wire load
 .ends
