@@ -40,7 +40,7 @@ xoffn off on vss vss sg13_lv_nmos w=0.15u l=0.13u
 * the G_M is off, which turns the whole DAC off.
 xgensink genmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
 xgencascode genx vcas genmid vss sg13_lv_nmos w=0.3u l=4u m=8
-xgenstart genx ibn genmid vss sg13_lv_nmos w=0.15u l=1u
+xgenstart genx ibn genmid vss sg13_lv_nmos w=1u l=1u
 xgenon pgen on genx vss sg13_lv_nmos w=1u l=0.13u
 xgenp pgen pgen vdd vdd sg13_lv_pmos w=1u l=4u
 xgenpoff pgen on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -143,6 +143,7 @@ cwcas vcas vss 10f                                           $ estimated wire lo
 cwp tankp vss 15f                                            $ estimated wire load
 cwn tankn vss 15f                                            $ estimated wire load
 cwenb enb vss 3f                                             $ estimated wire load
+cwonx onx vss 2f                                             $ estimated wire load
 cwon on vss 5f                                               $ estimated wire load
 cwoff off vss 5f                                             $ estimated wire load
 .ends

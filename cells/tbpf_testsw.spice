@@ -11,4 +11,7 @@ xpassnp tankp test vtest vss sg13_lv_nmos w=3u l=0.5u
 xpasspp tankp testb vtest vdd sg13_lv_pmos w=8u l=0.5u
 xpassnn tankn test vrt vss sg13_lv_nmos w=3u l=0.5u
 xpasspn tankn testb vrt vdd sg13_lv_pmos w=8u l=0.5u
+
+* WIRES
+cwiretestb testb vss 3f                                       $ estimated wire load
 .ends
