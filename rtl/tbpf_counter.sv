@@ -1,4 +1,4 @@
-// Test-mode counter of the ring tap parity edges over a window of 256 reference cycles.
+// Test-mode counter of ring tap edges over a window of 256 reference cycles.
 `timescale 1ns/1ps
 
 module tbpf_counter (
@@ -29,10 +29,11 @@ module tbpf_counter (
     logic       clear;
     logic       window;
 
-    // EDGE DOMAINS
-    logic       parp, parn;
+    // TAP DOMAINS
+    logic [4:0] clock_p, clock_n;
     logic       counter_reset_n;
-    logic       active_p, active_n;
+    logic [4:0] active_p, active_n;
+    logic       any_active_p, any_active_n;
 
     // SYNCHRONISERS
     always_ff @(posedge \ref  or negedge en) begin
@@ -48,9 +49,9 @@ module tbpf_counter (
             start_meta  <= start;
             start_sync  <= start_meta;
             start_last  <= start_sync;
-            echo_p_meta <= active_p;
+            echo_p_meta <= any_active_p;
             echo_p      <= echo_p_meta;
-            echo_n_meta <= active_n;
+            echo_n_meta <= any_active_n;
             echo_n      <= echo_n_meta;
         end
     end
@@ -60,7 +61,7 @@ module tbpf_counter (
 
     // WINDOW CONTROL
     // The counters are cleared one cycle before the window opens, so their
-    // reset is released while the window flag is still low. A stopped ring
+    // reset is released while the window flag is still low. A stopped tap
     // does not return its echo, and the drain then ends on the cycle limit.
     always_ff @(posedge \ref  or negedge en) begin
         if (!en) begin
@@ -109,43 +110,79 @@ module tbpf_counter (
         end
     end
 
-    // TAP PARITY
-    // The taps of a ring switch one at a time, so the XOR cannot glitch. A
-    // plain AND gates it because test is only changed between measurements,
-    // after the window flag has left the edge domains, and a runt edge then
-    // moves no count.
-    assign parp = test & ^tapp;
-    assign parn = test & ^tapn;
+    // TAP CLOCKS
+    // Every tap clocks its own counter. The parity of the five taps is no
+    // clock, because a tap's rise is followed within a nanosecond by the
+    // next tap's fall. A plain AND gates each tap, since test only changes
+    // while the window flag is low, and a runt edge then moves no count.
+    assign clock_p = {5{test}} & tapp;
+    assign clock_n = {5{test}} & tapn;
 
-    // EDGE COUNTERS
     // The counter reset gates en with a flop output. It cannot glitch
     // high, because en low holds it asserted whatever clear does.
     assign counter_reset_n = en & ~clear;
 
-    tbpf_edge_counter counter_p (
-        .edge_clock (parp),
-        .reset_n    (counter_reset_n),
-        .window     (window),
-        .active     (active_p),
-        .count      (cnt_p)
+    // TAP COUNTERS
+    tbpf_ring_counter ring_p (
+        .clock   (clock_p),
+        .reset_n (counter_reset_n),
+        .window  (window),
+        .active  (active_p),
+        .count   (cnt_p)
     );
 
-    tbpf_edge_counter counter_n (
-        .edge_clock (parn),
-        .reset_n    (counter_reset_n),
-        .window     (window),
-        .active     (active_n),
-        .count      (cnt_n)
+    tbpf_ring_counter ring_n (
+        .clock   (clock_n),
+        .reset_n (counter_reset_n),
+        .window  (window),
+        .active  (active_n),
+        .count   (cnt_n)
     );
+
+    // The active flags rise only after the window opens and fall only after
+    // it closes, so their OR cannot glitch and is synchronised as one echo.
+    assign any_active_p = |active_p;
+    assign any_active_n = |active_n;
+
+endmodule
+
+module tbpf_ring_counter (
+    input  logic [4:0]  clock,
+    input  logic        reset_n,
+    input  logic        window,
+    output logic [4:0]  active,
+    output logic [11:0] count
+);
+
+    logic [4:0][9:0] tap_count;
+    logic [12:0] total;
+
+    for (genvar tap = 0; tap < 5; tap++) begin : taps
+        tbpf_edge_counter counter (
+            .edge_clock (clock[tap]),
+            .reset_n    (reset_n),
+            .window     (window),
+            .active     (active[tap]),
+            .count      (tap_count[tap])
+        );
+    end
+
+    // SUM
+    // The taps sit in five clock domains, so the sum is valid only once
+    // DONE has risen. It saturates like the tap counters, whose limit of
+    // 1023 lies far above the 384 edges of a 24 MHz ring in one window.
+    assign total = 13'(tap_count[0]) + 13'(tap_count[1]) + 13'(tap_count[2])
+                 + 13'(tap_count[3]) + 13'(tap_count[4]);
+    assign count = (total > 13'd4095) ? 12'd4095 : total[11:0];
 
 endmodule
 
 module tbpf_edge_counter (
-    input  logic        edge_clock,
-    input  logic        reset_n,
-    input  logic        window,
-    output logic        active,  // window flag in the edge domain
-    output logic [11:0] count
+    input  logic       edge_clock,
+    input  logic       reset_n,
+    input  logic       window,
+    output logic       active,  // window flag in the tap domain
+    output logic [9:0] count
 );
 
     logic window_meta;
@@ -159,7 +196,7 @@ module tbpf_edge_counter (
             window_meta <= window;
             active      <= window_meta;
             if (active && !(&count))
-                count <= count + 12'd1;
+                count <= count + 10'd1;
         end
     end
 

@@ -10,15 +10,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 REF_HZ = 16e6
+SHORT_REF_HZ = 64e6                    # decks with a 4 us window
 WINDOW_CYCLES = 256
-RING_STAGES = 5  # parity rising edges per ring cycle
+TAPS = 5
 RING_P_HZ = 16e6
 RING_N_HZ = 12e6
-TOLERANCE = 2
+TOLERANCE = 1
 
 
-def expected_count(ring_hz):
-    return round(RING_STAGES * ring_hz * WINDOW_CYCLES / REF_HZ)
+def expected_count(ring_hz, taps=TAPS, ref_hz=REF_HZ):
+    return round(taps * ring_hz * WINDOW_CYCLES / ref_hz)
 
 
 def read_result(log, name):
@@ -67,6 +68,24 @@ def test_low_log(cosim_build, tmp_path_factory):
     return run_deck("counter_cosim_test_low", tmp_path_factory.mktemp("counter_cosim_test_low"))
 
 
+@pytest.fixture(scope="module")
+def stopped_tap_log(cosim_build, tmp_path_factory):
+    return run_deck("counter_cosim_stopped_tap", tmp_path_factory.mktemp("counter_cosim_stopped_tap"))
+
+
+# LOG PARSING
+@pytest.mark.parametrize("log", [
+    "",
+    "cnt_n = 960\n",
+    "cnt_p = 1280\ncnt_p = 1280\n",
+    "cnt_p = 12x0\n",
+    "cnt_p = nan\n",
+])
+def test_missing_or_garbled_result_fails(log):
+    with pytest.raises((AssertionError, ValueError)):
+        read_result(log, "cnt_p")
+
+
 # TEST HIGH
 @pytest.mark.parametrize("name, ring_hz", [("cnt_p", RING_P_HZ), ("cnt_n", RING_N_HZ)])
 def test_count_matches_ring_rate(test_high_log, name, ring_hz):
@@ -75,6 +94,20 @@ def test_count_matches_ring_rate(test_high_log, name, ring_hz):
 
 def test_done_asserted(test_high_log):
     assert read_result(test_high_log, "done") == 1
+
+
+# STOPPED TAP
+# A stopped tap costs exactly its own share. Its window flag never rises, so it
+# does not hold up the drain.
+def test_stopped_tap_counts_four_taps(stopped_tap_log):
+    assert abs(read_result(stopped_tap_log, "cnt_p")
+               - expected_count(RING_P_HZ, taps=4, ref_hz=SHORT_REF_HZ)) <= TOLERANCE
+    assert abs(read_result(stopped_tap_log, "cnt_n")
+               - expected_count(RING_N_HZ, ref_hz=SHORT_REF_HZ)) <= TOLERANCE
+
+
+def test_done_asserted_with_stopped_tap(stopped_tap_log):
+    assert read_result(stopped_tap_log, "done") == 1
 
 
 # TEST LOW

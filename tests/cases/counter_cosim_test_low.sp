@@ -3,20 +3,20 @@ Test-mode counter through d_cosim with Icarus Verilog, test low
 * STIMULI
 * The reference runs at 64 MHz to shorten the window to 4 us. The rings are
 * the same as in the test-high deck.
-vref   ref   0 pulse(0 1.2 0    0.1n 0.1n 7.7125n 15.625n)
-vtapp0 tapp0 0 pulse(0 1.2 3n        0.1n 0.1n 31.15n    62.5n)
-vtapp1 tapp1 0 pulse(1.2 0 9.25n     0.1n 0.1n 31.15n    62.5n)
-vtapp2 tapp2 0 pulse(0 1.2 15.5n     0.1n 0.1n 31.15n    62.5n)
-vtapp3 tapp3 0 pulse(1.2 0 21.75n    0.1n 0.1n 31.15n    62.5n)
-vtapp4 tapp4 0 pulse(0 1.2 28n       0.1n 0.1n 31.15n    62.5n)
-vtapn0 tapn0 0 pulse(0 1.2 5n        0.1n 0.1n 41.56667n 83.33333n)
-vtapn1 tapn1 0 pulse(1.2 0 13.33333n 0.1n 0.1n 41.56667n 83.33333n)
-vtapn2 tapn2 0 pulse(0 1.2 21.66667n 0.1n 0.1n 41.56667n 83.33333n)
-vtapn3 tapn3 0 pulse(1.2 0 30n       0.1n 0.1n 41.56667n 83.33333n)
-vtapn4 tapn4 0 pulse(0 1.2 38.33333n 0.1n 0.1n 41.56667n 83.33333n)
+vref   ref   0 pulse(0 1.2 0 0.1n 0.1n 7.7125n 15.625n)
+vtapp0 tapp0 0 pulse(0 1.2 3n 0.1n 0.1n 25.3n 62.5n)
+vtapp1 tapp1 0 pulse(0 1.2 40.5n 0.1n 0.1n 25.3n 62.5n)
+vtapp2 tapp2 0 pulse(0 1.2 15.5n 0.1n 0.1n 25.3n 62.5n)
+vtapp3 tapp3 0 pulse(0 1.2 53n 0.1n 0.1n 25.3n 62.5n)
+vtapp4 tapp4 0 pulse(0 1.2 28n 0.1n 0.1n 25.3n 62.5n)
+vtapn0 tapn0 0 pulse(0 1.2 5n 0.1n 0.1n 33.23333n 83.33333n)
+vtapn1 tapn1 0 pulse(0 1.2 55n 0.1n 0.1n 33.23333n 83.33333n)
+vtapn2 tapn2 0 pulse(0 1.2 21.667n 0.1n 0.1n 33.23333n 83.33333n)
+vtapn3 tapn3 0 pulse(0 1.2 71.667n 0.1n 0.1n 33.23333n 83.33333n)
+vtapn4 tapn4 0 pulse(0 1.2 38.333n 0.1n 0.1n 33.23333n 83.33333n)
 vtest  test  0 dc 0
-ven    en    0 pulse(0 1.2 0.1u 1n   1n   100u    200u)
-vstart start 0 pulse(0 1.2 0.5u 1n   1n   200n    200u)
+ven    en    0 pulse(0 1.2 0.1u 1n 1n 100u 200u)
+vstart start 0 pulse(0 1.2 0.5u 1n 1n 200n 200u)
 
 * BRIDGES
 * Equal thresholds leave no unknown band, because a 0-x-1 input would give
