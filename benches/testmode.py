@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.inductance import (error_pct, inductance_from_counts, inductance_from_steps,
-                                kvco_from_counts)
+                                kvco_from_counts, tail_from_inductance)
 from measure.lock import rising_edges
 from measure.waveform import read_wrdata, uniform, window
 
@@ -17,12 +17,13 @@ UNIT = IBIAS / 34                      # nominal tail unit
 CELLS = 5
 REF_PERIOD = 62.5e-9
 COUNT_WINDOW = 256 * REF_PERIOD
-CM_READ = (4.6e-6, 5.6e-6)
+CM_READ = (1.5e-6, 2.5e-6)
+RUN_END = 41.8e-6
+EXIT_WINDOW = 3e-6
 # The first 150 ns of each step are left out while the 100 Ohm sources take over the tank.
 STEP_SKIP = 150e-9
 STEP_V = 20e-3
-# The count window opens four REF cycles after START, and DONE follows its end within the drain.
-WINDOW_LEAD = 0.3e-6
+DRAIN_LIMIT = 16 * REF_PERIOD
 VTEST_BAND = 2e-3
 DUTY_RANGE = (0.1, 0.9)
 
@@ -50,8 +51,8 @@ except (OSError, ValueError) as error:
     fail(f"no record: {error}")
 supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 t = record["time"]
-if t[-1] < 40e-6:
-    fail(f"record ends at {t[-1] * 1e6:.2f} us, before the second count")
+if t[-1] < RUN_END - 1e-9:
+    fail(f"record ends at {t[-1] * 1e6:.2f} us, before the exit from test mode is over")
 
 try:
     # TANK COMMON MODE, TEST LOW
@@ -66,6 +67,9 @@ try:
     released = rising_edges(t, -connect, -0.5)
     if connected.size != 1 or released.size != 1:
         fail("the ramp sources were not connected exactly once")
+    entries = rising_edges(t, record["v(test)"], supply / 2)
+    if released[0] > entries[0]:
+        fail(f"the ramp ends at {released[0] * 1e6:.2f} us, after TEST rises")
     middle = (connected[0] + released[0]) / 2
     ramps = ((connected[0] + STEP_SKIP, middle), (middle + STEP_SKIP, released[0]))
     # The switching ripple repeats with the ring period, so the current and voltage are averaged
@@ -97,55 +101,86 @@ try:
         fail(f"tank steps are {levels[0] * 1e3:.2f} and {levels[1] * 1e3:.2f} mV, not +-20 mV")
 
     # COUNTS, TEST HIGH
+    # The window opens on the fifth REF edge after START rises and lasts 256 REF cycles. DONE
+    # must follow within the drain, before VTEST moves on.
+    starts = rising_edges(t, record["v(start)"], supply / 2)
     done = rising_edges(t, record["v(done)"], supply / 2)
-    if done.size != 2:
-        fail(f"DONE rose {done.size} times, expected once for each VTEST level")
+    if starts.size != 2 or done.size != 2:
+        fail(f"START rose {starts.size} and DONE {done.size} times, expected once for each VTEST level")
     counts = []
+    counts_n = []
     controls = []
     frequencies = []
-    for finish in done:
+    windows = []
+    for begin, finish in zip(starts, done):
+        opened = (math.floor(begin / REF_PERIOD) + 5) * REF_PERIOD
+        closed = opened + COUNT_WINDOW
+        if not closed < finish < closed + DRAIN_LIMIT:
+            fail(f"DONE at {finish * 1e6:.2f} us does not follow the window closing at "
+                 f"{closed * 1e6:.2f} us within the drain")
+        windows.append((opened, closed))
         _, count = window(t, record["count_p"], finish + 20e-9, finish + 0.2e-6)
-        if np.ptp(count) != 0:
-            fail(f"CNT_P moves after DONE at {finish * 1e6:.2f} us")
-        opened = finish - COUNT_WINDOW - WINDOW_LEAD
+        _, count_n = window(t, record["count_n"], finish + 20e-9, finish + 0.2e-6)
+        if np.ptp(count) != 0 or np.ptp(count_n) != 0:
+            fail(f"CNT_P or CNT_N moves after DONE at {finish * 1e6:.2f} us")
+        counts.append(int(count[0]))
+        counts_n.append(int(count_n[0]))
         _, test = window(t, record["v(test)"], opened, finish)
         if np.min(test) < supply / 2:
-            fail(f"TEST is low within the count window ending at {finish * 1e6:.2f} us")
-        _, control = window(t, record["v(outp)"], opened, finish)
+            fail(f"TEST is low within the count window ending at {closed * 1e6:.2f} us")
+        _, control = window(t, record["v(outp)"], opened, closed)
         if np.ptp(control) > VTEST_BAND:
             fail(f"ring P control moves by {np.ptp(control) * 1e3:.2f} mV in the window ending "
-                 f"at {finish * 1e6:.2f} us")
-        counts.append(int(count[0]))
-        controls.append(average(t, record["v(outp)"], opened, finish))
-        tap = rising_edges(*window(t, record["v(tapp0)"], opened + WINDOW_LEAD, finish), supply / 2)
+                 f"at {closed * 1e6:.2f} us")
+        controls.append(average(t, record["v(outp)"], opened, closed))
+        tap = rising_edges(*window(t, record["v(tapp0)"], opened, closed), supply / 2)
         frequencies.append((tap.size - 1) / (tap[-1] - tap[0]))
     (count_high, count_low), (control_high, control_low) = counts, controls
     step = control_high - control_low
     kvco = kvco_from_counts(count_low, count_high, step, COUNT_WINDOW)
     l_count = inductance_from_counts(kvco, (14 + CODE) * UNIT, CELLS)
 
-    # The ring P frequency from its tap 0 edges checks the counter. Its parity pulses can be
-    # narrower than a time step, and a pulse that starts and ends within one step is lost.
-    expected = [CELLS * frequency * COUNT_WINDOW for frequency in frequencies]
-    for name, count, edges_expected in zip(("high", "low"), counts, expected):
-        if abs(count - edges_expected) > 2:
-            print(f"note: CNT_P at VTEST {name} is {count}, ring P edges give {edges_expected:.1f}",
-                  file=sys.stderr)
+    # The tap 0 edges of ring P check the counter.
+    counter_error = max(abs(count - CELLS * frequency * COUNT_WINDOW)
+                        for count, frequency in zip(counts, frequencies))
     kvco_taps = 2 * math.pi * (frequencies[0] - frequencies[1]) / step
     l_taps = inductance_from_counts(kvco_taps, (14 + CODE) * UNIT, CELLS)
-    vr_test = average(t, record["v(xdut.vr)"], done[0] - COUNT_WINDOW, done[1])
+    vr_test = average(t, record["v(xdut.vr)"], windows[0][0], windows[1][1])
+
+    # Ring N's control stays on the V_R replica, so any change of its count between the windows
+    # is ring P pulling it.
+    pull = (counts_n[0] - counts_n[1]) / (count_high - count_low)
+
+    # The tail current that would make L from counts equal to L from the ramp.
+    unit_implied = tail_from_inductance(kvco, l_ramp, CELLS) / (14 + CODE)
+
+    # EXIT FROM TEST MODE
+    exits = rising_edges(t, -record["v(test)"], -supply / 2)
+    if exits.size != 1:
+        fail(f"TEST fell {exits.size} times, expected once at the end")
+    if t[-1] < exits[0] + EXIT_WINDOW - 1e-9:
+        fail(f"record ends {(t[-1] - exits[0]) * 1e6:.2f} us after TEST falls, short of 3 us")
+    _, exit_differential = window(t, differential, exits[0], exits[0] + EXIT_WINDOW)
+    exit_swing = np.max(np.abs(exit_differential))
 except ValueError as error:
     fail(str(error))
 
+print(f"sim_us = {t[-1] * 1e6:.2f}")
 print(f"vcm_v = {vcm:.4f}")
 print(f"count_high = {count_high}")
 print(f"count_low = {count_low}")
+print(f"count_n_high = {counts_n[0]}")
+print(f"count_n_low = {counts_n[1]}")
 print(f"vtest_step_mv = {step * 1e3:.2f}")
 print(f"kvco_mhz_per_v = {kvco / (2 * math.pi) / 1e6:.3f}")
 print(f"kvco_taps_mhz_per_v = {kvco_taps / (2 * math.pi) / 1e6:.3f}")
-print(f"l_taps_error_pct = {error_pct(l_taps, l_ramp):.2f}")
+print(f"counter_error = {counter_error:.1f}")
+print(f"pull_pct = {pull * 100:.2f}")
 print(f"vr_shift_mv = {(vr_test - vr_normal) * 1e3:.2f}")
 print(f"ramp_bend_pct = {max(bends) * 100:.1f}")
+print(f"tail_unit_implied_ua = {unit_implied * 1e6:.4f}")
 print(f"l_ramp_uh = {l_ramp * 1e6:.1f}")
 print(f"l_count_uh = {l_count * 1e6:.1f}")
+print(f"l_taps_error_pct = {error_pct(l_taps, l_ramp):.2f}")
 print(f"l_error_pct = {error_pct(l_count, l_ramp):.2f}")
+print(f"exit_swing_mv = {exit_swing * 1e3:.1f}")

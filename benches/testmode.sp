@@ -35,13 +35,14 @@ rsrcp srcp inp 500
 rsrcn srcn inn 500
 
 * TEST PINS
-* TEST rises once the ramp is over. VTEST is set from the tank common mode by alter during the
-* run, and each START pulse comes after its VTEST level has settled.
-vtest test 0 pwl(0 0 9.3u 0 9.301u {vdd})
+* TEST and START follow a fixed schedule. The ramp ends by 5.15 us whatever the phase of the
+* ringing, and DONE comes at most 16.7 us after its START while both rings run. VTEST is set
+* from the tank common mode by alter during the run.
+vtestmode test 0 pwl(0 0 5.2u 0 5.201u {vdd} 38.8u {vdd} 38.801u 0)
 vvtest vtestsrc 0 dc {cm_guess}
 rvtest vtestsrc vtest 100
-vstart start 0 pwl(0 0 10.1u 0 10.101u {vdd} 10.3u {vdd} 10.301u 0
-+ 27.4u 0 27.401u {vdd} 27.6u {vdd} 27.601u 0)
+vstart start 0 pwl(0 0 5.3u 0 5.301u {vdd} 5.5u {vdd} 5.501u 0
++ 22.05u 0 22.051u {vdd} 22.25u {vdd} 22.251u 0)
 
 * RAMP SOURCES
 * Both tank nodes are tied to bench sources through 100 Ohm for the ramp only. The switch is a
@@ -87,35 +88,43 @@ acounter [den dtest dstart dtapn4 dtapn3 dtapn2 dtapn1 dtapn0 dtapp4 dtapp3 dtap
 .model counter d_cosim simulation="ivlng" delay=10p
 + sim_args=["../../../../../cosim/tbpf_counter.vvp"]
 
-* Only DONE and CNT_P come back to the analog side, as cnt_n is not used here.
-abridge_out [ddone dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0]
-+ [done cntp11 cntp10 cntp9 cntp8 cntp7 cntp6 cntp5 cntp4 cntp3 cntp2 cntp1 cntp0] bridge_out
+* CNT_N comes back as well, because ring N's count shows how far ring P pulls it.
+abridge_out [ddone
++ dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0]
++ [done
++ cntn11 cntn10 cntn9 cntn8 cntn7 cntn6 cntn5 cntn4 cntn3 cntn2 cntn1 cntn0
++ cntp11 cntp10 cntp9 cntp8 cntp7 cntp6 cntp5 cntp4 cntp3 cntp2 cntp1 cntp0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(test) v(done) v(xdut.vr) v(xdut.xor0)
+save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test) v(start) v(done)
++ v(xdut.vr) v(xdut.xor0)
 + v(cntp0) v(cntp1) v(cntp2) v(cntp3) v(cntp4) v(cntp5) v(cntp6) v(cntp7) v(cntp8) v(cntp9)
 + v(cntp10) v(cntp11)
-stop when time = 5.6u
-stop when time = 26.8u
-tran 0.5n 44.1u 0 0.5n
++ v(cntn0) v(cntn1) v(cntn2) v(cntn3) v(cntn4) v(cntn5) v(cntn6) v(cntn7) v(cntn8) v(cntn9)
++ v(cntn10) v(cntn11)
+stop when time = 2.5u
+stop when time = 21.75u
+stop when time = 38.5u
+tran 0.5n 41.8u 0 0.5n
 
 * TANK COMMON MODE AND OFFSET, TEST LOW
-* The tank still rings from start-up, so its differential offset is averaged over whole periods.
+* The tank still rings from start-up, so its differential offset is averaged over one period
+* between two crossings in the same direction.
 let common = (v(outp) + v(outn))/2
 let differential = v(outp) - v(outn)
-meas tran vcm avg common from=4.6u to=5.6u
-meas tran middle avg differential from=2.6u to=5.6u
-meas tran first when differential=$&middle rise=1 from=2.6u
-meas tran second when differential=$&middle rise=2 from=2.6u
-meas tran last when differential=$&middle rise=last from=2.6u
+meas tran vcm avg common from=1.5u to=2.5u
+meas tran middle avg differential from=0.6u to=2.5u
+meas tran first when differential=$&middle cross=1 from=0.6u
+meas tran second when differential=$&middle cross=3 from=0.6u
 let period = second - first
-meas tran vos avg differential from=$&first to=$&last
-let begin = 5.6e-6 - period
-meas tran trough min_at differential from=$&begin to=5.6u
-meas tran crest max_at differential from=$&begin to=5.6u
+meas tran vos avg differential from=$&first to=$&second
+let begin = 2.5e-6 - period
+meas tran trough min_at differential from=$&begin to=2.5u
+meas tran crest max_at differential from=$&begin to=2.5u
 
 * RAMP, +20 mV then -20 mV about the offset
 * The ramp starts at the next peak or trough of the ringing, where the G_M current passes
@@ -123,9 +132,11 @@ meas tran crest max_at differential from=$&begin to=5.6u
 let connect_at = trough + period
 let later = connect_at gt crest + period
 let connect_at = connect_at - later*(connect_at - crest - period)
-let connect_at = connect_at + period/2*(connect_at lt 5.62e-6)
-let reverse_at = connect_at + 1.2e-6
-let release_at = connect_at + 2.4e-6
+let connect_at = connect_at + period/2*(connect_at lt 2.52e-6)
+let reverse_at = connect_at + 1.0e-6
+let release_at = connect_at + 2.0e-6
+let level = vcm + 0.05
+alter vvtest dc = $&level
 stop when time = $&connect_at
 resume
 let level = vcm + vos/2 + 0.01
@@ -144,8 +155,6 @@ resume
 alter vconnect dc = 0
 
 * FIRST WINDOW, VTEST = V_CM + 50 mV
-let level = vcm + 0.05
-alter vvtest dc = $&level
 resume
 
 * SECOND WINDOW, VTEST = V_CM - 50 mV
@@ -153,16 +162,24 @@ let level = vcm - 0.05
 alter vvtest dc = $&level
 resume
 
-* COUNT
+* EXIT FROM TEST MODE
+* VTEST returns to V_CM before TEST falls, so the exit swing is not a ring-down from the
+* second window's 50 mV.
+alter vvtest dc = $&vcm
+resume
+
+* COUNTS
 let half = @vdd[dc]/2
 let count_p = 0*time
+let count_n = 0*time
 let bit = 0
 repeat 12
   let count_p = count_p + 2^bit*(v(cntp$&bit) gt half)
+  let count_n = count_n + 2^bit*(v(cntn$&bit) gt half)
   let bit = bit + 1
 end
-wrdata testmode.txt v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(test) v(done)
-+ count_p v(xdut.vr) v(xdut.xor0)
+wrdata testmode.txt v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test)
++ v(start) v(done) count_p count_n v(xdut.vr) v(xdut.xor0)
 rusage time
 .endc
 .end

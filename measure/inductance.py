@@ -59,6 +59,12 @@ def inductance_from_counts(kvco, i_tail, cells=5):
     return math.pi / (kvco * i_tail * cells)
 
 
+def tail_from_inductance(kvco, inductance, cells=5):
+    """Return the tail current per cell that gives inductance with kvco, pi / (kvco * L * cells)."""
+    _positive(kvco=kvco, inductance=inductance, cells=cells)
+    return math.pi / (kvco * inductance * cells)
+
+
 def error_pct(measured, reference):
     """Return |measured - reference| / |reference| in percent."""
     if not (math.isfinite(measured) and math.isfinite(reference)):

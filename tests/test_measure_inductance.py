@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.inductance import (error_pct, inductance_from_counts, inductance_from_ramp,
-                                inductance_from_steps, kvco_from_counts)
+                                inductance_from_steps, kvco_from_counts, tail_from_inductance)
 
 
 def test_inductance_from_ramp():
@@ -81,6 +81,15 @@ def test_inductance_from_counts():
         inductance_from_counts(2e8, 0.0)
     with pytest.raises(ValueError):
         inductance_from_counts(-2e8, 10e-6)
+
+
+def test_tail_from_inductance():
+    inductance = inductance_from_counts(2e8, 4.85e-6)
+    assert tail_from_inductance(2e8, inductance) == pytest.approx(4.85e-6)
+    with pytest.raises(ValueError):
+        tail_from_inductance(2e8, -inductance)
+    with pytest.raises(ValueError):
+        tail_from_inductance(0.0, inductance)
 
 
 def test_error_pct():
