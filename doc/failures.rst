@@ -264,3 +264,32 @@ the step that is fitted, from 3.6 to 7.3 mH at tt, while the whole step gives 3.
 end points 3.2 mH. The coupling path is not found yet. Both rings share vbs behind 100 kOhm, and
 vr and vbp, and every stage edge kicks each of them. The bench fits the whole of each step and
 prints the bend of the ramp beside L.
+
+Benches fitted Q at different swings
+------------------------------------
+Near 1 MHz the tune bench gave Q 6.1 at CODE 12 and the bandpass bench 8.8 at CODE 11 in the
+CI run of 513829a. Each bench fitted its whole ring-down, whose swing was about 43 mV in tune,
+58 mV in bandpass and 11 mV in supply, and the rings' phase detectors are not linear over that
+range. Every ring-down is now fitted over one band of peak differential swing, from 40 mV down
+to 15 mV (``measure.ringdown.fit_band``), after an average over one ring period that removes
+the G_M's ripple, and each bench prints the band it used. A band shorter than three cycles is
+widened, and the widened band is printed.
+
+Growth check read the clock ripple
+----------------------------------
+q_max printed -429 at the slow corner in the CI run of 513829a. The top code's ring-down had
+died out within its window, and the swing of the last cycle was the G_M's clock ripple, which
+happened to be larger than that of the first. The check now averages the record over one ring
+period and counts a swing as growing only where its last cycle stands above the ripple that the
+average removed (``measure.envelope.oscillates``).
+
+Time points set by the truncation error
+---------------------------------------
+A profile of 3 us of the whole circuit at tt with ``rusage all`` gave 10,143 time points, 1,830
+of them rejected, and 42,779 Newton iterations. Removing the decks' 0.5 ns maximum step changed
+none of these counts, so the step is set by the truncation error estimate and not by that
+limit. With trtol 14 in place of the default 7 the same run took 7,357 time points, 262 of them
+rejected, and 33,221 iterations, and with trtol 30, 6,900 points and 31,410 iterations. Side by
+side on the same machine the three runs took 63, 46 and 42 CPU-s. Ring P's period moved by
+0.07 % and the tap-0 delay from ring P to ring N by 0.4 ns of 16.7 ns between trtol 7 and 14.
+The sign-off options now hold trtol 14.
