@@ -1,7 +1,7 @@
 tbpf tuning range, Q, start-up and power
 .include ../cells/tbpf.spice
 .include macro.inc
-.param code=0 incm=0.6 kick=0.6 width=200n
+.param code=0 incm=0.6 kick=1.2 width=200n
 .param low_at=3.8u mid_at=11u high_at=15.5u
 
 * INPUT, one short kick for each ring-down: the lowest code, the code nearest 1 MHz, then the highest
