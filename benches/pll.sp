@@ -52,6 +52,6 @@ meas tran vb_final avg v(vb) from=10u to=12u
 meas tran vb_peak max v(vb) from=0.1u to=12u
 let vb_overshoot_mv = 1000*(vb_peak - vb_final)
 print vb_overshoot_mv
-rusage time
+rusage all
 .endc
 .end
