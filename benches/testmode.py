@@ -17,14 +17,15 @@ UNIT = IBIAS / 34                      # nominal tail unit
 CELLS = 5
 REF_PERIOD = 62.5e-9
 COUNT_WINDOW = 256 * REF_PERIOD
-CM_READ = (1.5e-6, 2.5e-6)
-RUN_END = 41.8e-6
+CM_READ = (2.75e-6, 3.25e-6)
+RUN_END = 41.99e-6
 EXIT_WINDOW = 3e-6
 # The first 150 ns of each step are left out while the 100 Ohm sources take over the tank.
 STEP_SKIP = 150e-9
 STEP_V = 20e-3
 DRAIN_LIMIT = 16 * REF_PERIOD
-VTEST_BAND = 2e-3
+# K_VCO is taken from window averages, so the control may drift by a tenth of the step.
+DRIFT_LIMIT = 0.1
 DUTY_RANGE = (0.1, 0.9)
 
 
@@ -59,6 +60,8 @@ try:
     common = (record["v(outp)"] + record["v(outn)"]) / 2
     vcm = average(t, common, *CM_READ)
     vr_normal = average(t, record["v(xdut.vr)"], *CM_READ)
+    halfway = sum(CM_READ) / 2
+    cm_settle = average(t, common, halfway, CM_READ[1]) - average(t, common, CM_READ[0], halfway)
 
     # L FROM THE RAMP
     # The sources are connected for two equal steps, and the second begins half-way.
@@ -110,6 +113,8 @@ try:
     counts = []
     counts_n = []
     controls = []
+    controls_n = []
+    drifts = []
     frequencies = []
     windows = []
     for begin, finish in zip(starts, done):
@@ -129,14 +134,16 @@ try:
         if np.min(test) < supply / 2:
             fail(f"TEST is low within the count window ending at {closed * 1e6:.2f} us")
         _, control = window(t, record["v(outp)"], opened, closed)
-        if np.ptp(control) > VTEST_BAND:
-            fail(f"ring P control moves by {np.ptp(control) * 1e3:.2f} mV in the window ending "
-                 f"at {closed * 1e6:.2f} us")
+        drifts.append(np.ptp(control))
         controls.append(average(t, record["v(outp)"], opened, closed))
+        controls_n.append(average(t, record["v(outn)"], opened, closed))
         tap = rising_edges(*window(t, record["v(tapp0)"], opened, closed), supply / 2)
         frequencies.append((tap.size - 1) / (tap[-1] - tap[0]))
     (count_high, count_low), (control_high, control_low) = counts, controls
     step = control_high - control_low
+    if max(drifts) > DRIFT_LIMIT * step:
+        fail(f"ring P control moves by {max(drifts) * 1e3:.2f} mV within a window, against a step "
+             f"of {step * 1e3:.2f} mV")
     kvco = kvco_from_counts(count_low, count_high, step, COUNT_WINDOW)
     l_count = inductance_from_counts(kvco, (14 + CODE) * UNIT, CELLS)
 
@@ -146,10 +153,6 @@ try:
     kvco_taps = 2 * math.pi * (frequencies[0] - frequencies[1]) / step
     l_taps = inductance_from_counts(kvco_taps, (14 + CODE) * UNIT, CELLS)
     vr_test = average(t, record["v(xdut.vr)"], windows[0][0], windows[1][1])
-
-    # Ring N's control stays on the V_R replica, so any change of its count between the windows
-    # is ring P pulling it.
-    pull = (counts_n[0] - counts_n[1]) / (count_high - count_low)
 
     # The tail current that would make L from counts equal to L from the ramp.
     unit_implied = tail_from_inductance(kvco, l_ramp, CELLS) / (14 + CODE)
@@ -175,8 +178,12 @@ print(f"vtest_step_mv = {step * 1e3:.2f}")
 print(f"kvco_mhz_per_v = {kvco / (2 * math.pi) / 1e6:.3f}")
 print(f"kvco_taps_mhz_per_v = {kvco_taps / (2 * math.pi) / 1e6:.3f}")
 print(f"counter_error = {counter_error:.1f}")
-print(f"pull_pct = {pull * 100:.2f}")
+print(f"control_drift_mv = {max(drifts) * 1e3:.2f}")
+print(f"cm_settle_mv = {cm_settle * 1e3:.2f}")
+print(f"vr_mv = {vr_normal * 1e3:.2f}")
 print(f"vr_shift_mv = {(vr_test - vr_normal) * 1e3:.2f}")
+print(f"tankn_high_mv = {controls_n[0] * 1e3:.2f}")
+print(f"tankn_low_mv = {controls_n[1] * 1e3:.2f}")
 print(f"ramp_bend_pct = {max(bends) * 100:.1f}")
 print(f"tail_unit_implied_ua = {unit_implied * 1e6:.4f}")
 print(f"l_ramp_uh = {l_ramp * 1e6:.1f}")

@@ -35,14 +35,16 @@ rsrcp srcp inp 500
 rsrcn srcn inn 500
 
 * TEST PINS
-* TEST and START follow a fixed schedule. The ramp ends by 5.15 us whatever the phase of the
-* ringing, and DONE comes at most 16.7 us after its START while both rings run. VTEST is set
-* from the tank common mode by alter during the run.
-vtestmode test 0 pwl(0 0 5.2u 0 5.201u {vdd} 38.8u {vdd} 38.801u 0)
+* TEST and START follow a fixed schedule. The ramp ends before TEST rises while f0 stays above
+* 0.85 MHz. Each START rises 10 ns before a REF edge, so its window opens 0.26 us later and closes 16 us
+* after that, and DONE follows within six REF cycles while both rings run. The next START comes
+* 267 REF cycles after the last, and TEST falls as long after the second. VTEST is set from the
+* tank common mode by alter during the run.
+vtestmode test 0 pwl(0 0 5.5u 0 5.501u {vdd} 38.989u {vdd} 38.99u 0)
 vvtest vtestsrc 0 dc {cm_guess}
 rvtest vtestsrc vtest 100
-vstart start 0 pwl(0 0 5.3u 0 5.301u {vdd} 5.5u {vdd} 5.501u 0
-+ 22.05u 0 22.051u {vdd} 22.25u {vdd} 22.251u 0)
+vstart start 0 pwl(0 0 5.615u 0 5.616u {vdd} 5.815u {vdd} 5.816u 0
++ 22.3025u 0 22.3035u {vdd} 22.5025u {vdd} 22.5035u 0)
 
 * RAMP SOURCES
 * Both tank nodes are tied to bench sources through 100 Ohm for the ramp only. The switch is a
@@ -106,25 +108,26 @@ save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test) 
 + v(cntp10) v(cntp11)
 + v(cntn0) v(cntn1) v(cntn2) v(cntn3) v(cntn4) v(cntn5) v(cntn6) v(cntn7) v(cntn8) v(cntn9)
 + v(cntn10) v(cntn11)
-stop when time = 2.5u
-stop when time = 21.75u
-stop when time = 38.5u
-tran 0.5n 41.8u 0 0.5n
+stop when time = 3.25u
+stop when time = 22.025u
+stop when time = 38.72u
+tran 0.5n 41.99u 0 0.5n
 
 * TANK COMMON MODE AND OFFSET, TEST LOW
-* The tank still rings from start-up, so its differential offset is averaged over one period
-* between two crossings in the same direction.
+* The common mode swings by several hundred mV for 2 us after EN, so it is read as late as the
+* two windows allow. The tank still rings from start-up, so its differential offset is averaged
+* over one period between two crossings in the same direction.
 let common = (v(outp) + v(outn))/2
 let differential = v(outp) - v(outn)
-meas tran vcm avg common from=1.5u to=2.5u
-meas tran middle avg differential from=0.6u to=2.5u
-meas tran first when differential=$&middle cross=1 from=0.6u
-meas tran second when differential=$&middle cross=3 from=0.6u
+meas tran vcm avg common from=2.75u to=3.25u
+meas tran middle avg differential from=1.2u to=3.25u
+meas tran first when differential=$&middle cross=1 from=1.2u
+meas tran second when differential=$&middle cross=3 from=1.2u
 let period = second - first
 meas tran vos avg differential from=$&first to=$&second
-let begin = 2.5e-6 - period
-meas tran trough min_at differential from=$&begin to=2.5u
-meas tran crest max_at differential from=$&begin to=2.5u
+let begin = 3.25e-6 - period
+meas tran trough min_at differential from=$&begin to=3.25u
+meas tran crest max_at differential from=$&begin to=3.25u
 
 * RAMP, +20 mV then -20 mV about the offset
 * The ramp starts at the next peak or trough of the ringing, where the G_M current passes
@@ -132,9 +135,9 @@ meas tran crest max_at differential from=$&begin to=2.5u
 let connect_at = trough + period
 let later = connect_at gt crest + period
 let connect_at = connect_at - later*(connect_at - crest - period)
-let connect_at = connect_at + period/2*(connect_at lt 2.52e-6)
-let reverse_at = connect_at + 1.0e-6
-let release_at = connect_at + 2.0e-6
+let connect_at = connect_at + period/2*(connect_at lt 3.27e-6)
+let reverse_at = connect_at + 0.8e-6
+let release_at = connect_at + 1.6e-6
 let level = vcm + 0.05
 alter vvtest dc = $&level
 stop when time = $&connect_at
