@@ -17,7 +17,7 @@ UNIT = IBIAS / 34                      # nominal tail unit
 CELLS = 5
 REF_PERIOD = 62.5e-9
 COUNT_WINDOW = 256 * REF_PERIOD
-CM_READ = (2.75e-6, 3.25e-6)
+CM_READ = (3.1e-6, 3.6e-6)
 RUN_END = 41.99e-6
 EXIT_WINDOW = 3e-6
 # The first 150 ns of each step are left out while the 100 Ohm sources take over the tank.

@@ -35,11 +35,11 @@ rsrcp srcp inp 500
 rsrcn srcn inn 500
 
 * TEST PINS
-* TEST and START follow a fixed schedule. The ramp ends before TEST rises while f0 stays above
-* 0.85 MHz. Each START rises 10 ns before a REF edge, so its window opens 0.26 us later and closes 16 us
-* after that, and DONE follows within six REF cycles while both rings run. The next START comes
-* 267 REF cycles after the last, and TEST falls as long after the second. VTEST is set from the
-* tank common mode by alter during the run.
+* TEST and START follow a fixed schedule after the ramp, which ends at 5.22 us. Each START rises
+* 10 ns before a REF edge, so its window opens 0.26 us later and closes 16 us after that, and
+* DONE follows within six REF cycles while both rings run. The next START comes 267 REF cycles
+* after the last, and TEST falls as long after the second. VTEST is set from the tank common
+* mode by alter during the run.
 vtestmode test 0 pwl(0 0 5.5u 0 5.501u {vdd} 38.989u {vdd} 38.99u 0)
 vvtest vtestsrc 0 dc {cm_guess}
 rvtest vtestsrc vtest 100
@@ -108,34 +108,24 @@ save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test) 
 + v(cntp10) v(cntp11)
 + v(cntn0) v(cntn1) v(cntn2) v(cntn3) v(cntn4) v(cntn5) v(cntn6) v(cntn7) v(cntn8) v(cntn9)
 + v(cntn10) v(cntn11)
-stop when time = 3.25u
+stop when time = 3.6u
 stop when time = 22.025u
 stop when time = 38.72u
 tran 0.5n 41.99u 0 0.5n
 
 * TANK COMMON MODE AND OFFSET, TEST LOW
-* The common mode swings by several hundred mV for 2 us after EN, so it is read as late as the
-* two windows allow. The tank still rings from start-up, so its differential offset is averaged
-* over one period between two crossings in the same direction.
+* The common mode swings by several hundred mV for 3 us after EN, so it is read as late as the
+* two windows allow. The differential level wanders by about 20 mV beside the start-up ringing,
+* which makes single crossings unreliable, so the offset is its average over about two periods.
 let common = (v(outp) + v(outn))/2
 let differential = v(outp) - v(outn)
-meas tran vcm avg common from=2.75u to=3.25u
-meas tran middle avg differential from=1.2u to=3.25u
-meas tran first when differential=$&middle cross=1 from=1.2u
-meas tran second when differential=$&middle cross=3 from=1.2u
-let period = second - first
-meas tran vos avg differential from=$&first to=$&second
-let begin = 3.25e-6 - period
-meas tran trough min_at differential from=$&begin to=3.25u
-meas tran crest max_at differential from=$&begin to=3.25u
+meas tran vcm avg common from=3.1u to=3.6u
+meas tran vos avg differential from=1.6u to=3.6u
 
 * RAMP, +20 mV then -20 mV about the offset
-* The ramp starts at the next peak or trough of the ringing, where the G_M current passes
-* through zero, so that both steps keep the detectors in their linear range.
-let connect_at = trough + period
-let later = connect_at gt crest + period
-let connect_at = connect_at - later*(connect_at - crest - period)
-let connect_at = connect_at + period/2*(connect_at lt 3.27e-6)
+* The ramp starts at a fixed time. What is left of the ringing then puts up to about 3 uA into
+* the G_M at the start, and 0.8 us steps keep the detectors clear of their limits.
+let connect_at = 3.62e-6
 let reverse_at = connect_at + 0.8e-6
 let release_at = connect_at + 1.6e-6
 let level = vcm + 0.05
