@@ -24,14 +24,18 @@ EXIT_WINDOW = 3e-6
 STEP_SKIP = 150e-9
 STEP_V = 20e-3
 DRAIN_LIMIT = 16 * REF_PERIOD
-# K_VCO is taken from window averages, so the control may drift by a tenth of the step.
-DRIFT_LIMIT = 0.1
+CONTROL_BAND = 2e-3
 DUTY_RANGE = (0.1, 0.9)
 
 
 def fail(reason):
     print(f"testmode: {reason}", file=sys.stderr)
     raise SystemExit(1)
+
+
+# Conditions that void the measurement but leave its figures computable. They are printed
+# with the figures, and the script then exits non-zero.
+problems = []
 
 
 def average(t, v, start, stop):
@@ -90,8 +94,8 @@ try:
     duty_t, duty = smooth(t, record["v(xdut.xor0)"] > supply / 2, start, stop, period)
     _, duty = window(duty_t, duty, ramps[0][0], ramps[1][1])
     if duty.min() < DUTY_RANGE[0] or duty.max() > DUTY_RANGE[1]:
-        fail(f"detector duty spans {duty.min():.2f} to {duty.max():.2f} in the ramp, "
-             f"outside its linear range")
+        problems.append(f"detector duty spans {duty.min():.2f} to {duty.max():.2f} in the ramp, "
+                        f"outside its linear range")
     # The rings pull each other's phase, so each ramp runs unevenly. The bend compares the
     # slopes of its two halves and is printed, as the fit over the whole step averages it.
     bends = []
@@ -101,7 +105,8 @@ try:
         bends.append(abs(halves[1] - halves[0]) / max(abs(halves[0]), abs(halves[1])))
     levels = [average(t, differential, *span) for span in ramps]
     if abs(abs(levels[0] - levels[1]) - 2 * STEP_V) > 0.2 * STEP_V:
-        fail(f"tank steps are {levels[0] * 1e3:.2f} and {levels[1] * 1e3:.2f} mV, not +-20 mV")
+        problems.append(f"tank steps are {levels[0] * 1e3:.2f} and {levels[1] * 1e3:.2f} mV, "
+                        f"not +-20 mV")
 
     # COUNTS, TEST HIGH
     # The window opens on the fifth REF edge after START rises and lasts 256 REF cycles. DONE
@@ -141,9 +146,8 @@ try:
         frequencies.append((tap.size - 1) / (tap[-1] - tap[0]))
     (count_high, count_low), (control_high, control_low) = counts, controls
     step = control_high - control_low
-    if max(drifts) > DRIFT_LIMIT * step:
-        fail(f"ring P control moves by {max(drifts) * 1e3:.2f} mV within a window, against a step "
-             f"of {step * 1e3:.2f} mV")
+    if max(drifts) > CONTROL_BAND:
+        problems.append(f"ring P control moves by {max(drifts) * 1e3:.2f} mV within a window")
     kvco = kvco_from_counts(count_low, count_high, step, COUNT_WINDOW)
     l_count = inductance_from_counts(kvco, (14 + CODE) * UNIT, CELLS)
 
@@ -153,6 +157,19 @@ try:
     kvco_taps = 2 * math.pi * (frequencies[0] - frequencies[1]) / step
     l_taps = inductance_from_counts(kvco_taps, (14 + CODE) * UNIT, CELLS)
     vr_test = average(t, record["v(xdut.vr)"], windows[0][0], windows[1][1])
+
+    # The phase of ring P against ring N in each step, from both rings' tap 0 edges, gives the
+    # rings' difference frequency per volt of tank voltage with the loop closed. It is K_VCO when
+    # both rings follow their controls alone.
+    edges_p = rising_edges(t, record["v(tapp0)"], supply / 2)
+    edges_n = rising_edges(t, record["v(tapn0)"], supply / 2)
+    beats = []
+    for begin, end in ramps:
+        grid = np.linspace(begin, end, 400)
+        phase = (np.interp(grid, edges_p, np.arange(edges_p.size))
+                 - np.interp(grid, edges_n, np.arange(edges_n.size)))
+        beats.append(np.polyfit(grid, phase, 1)[0])
+    ring_gain = 2 * math.pi * (beats[0] - beats[1]) / (levels[0] - levels[1]) / kvco
 
     # The tail current that would make L from counts equal to L from the ramp.
     unit_implied = tail_from_inductance(kvco, l_ramp, CELLS) / (14 + CODE)
@@ -185,9 +202,14 @@ print(f"vr_shift_mv = {(vr_test - vr_normal) * 1e3:.2f}")
 print(f"tankn_high_mv = {controls_n[0] * 1e3:.2f}")
 print(f"tankn_low_mv = {controls_n[1] * 1e3:.2f}")
 print(f"ramp_bend_pct = {max(bends) * 100:.1f}")
+print(f"ring_gain_pct = {ring_gain * 100:.1f}")
 print(f"tail_unit_implied_ua = {unit_implied * 1e6:.4f}")
 print(f"l_ramp_uh = {l_ramp * 1e6:.1f}")
 print(f"l_count_uh = {l_count * 1e6:.1f}")
 print(f"l_taps_error_pct = {error_pct(l_taps, l_ramp):.2f}")
 print(f"l_error_pct = {error_pct(l_count, l_ramp):.2f}")
 print(f"exit_swing_mv = {exit_swing * 1e3:.1f}")
+for problem in problems:
+    print(f"testmode: {problem}", file=sys.stderr)
+if problems:
+    raise SystemExit(1)
