@@ -293,3 +293,61 @@ rejected, and 33,221 iterations, and with trtol 30, 6,900 points and 31,410 iter
 side on the same machine the three runs took 63, 46 and 42 CPU-s. Ring P's period moved by
 0.07 % and the tap-0 delay from ring P to ring N by 0.4 ns of 16.7 ns between trtol 7 and 14.
 The sign-off options now hold trtol 14.
+
+Tail unit off IBIAS/34
+----------------------
+The tail bench gave a unit of 0.191 uA at CODE 0 against IBIAS/34 = 0.147 uA at tt, falling by
+22 % to CODE 127, and the error was +45 % at fast. Each of the four mirrors from IBIAS to the
+cell tails saw a different drain voltage from its reference. IBIAS now runs straight through
+the 34 unit diodes under a cascode, so ibn is the unit with no mirror in between, the DAC sinks
+are cascoded from a bias that puts their drains at the diodes' level, and the cell tails are
+cascoded copies of a long PMOS mirror. The unit error is 0.82, 2.84 and 2.07 % at tt, slow and
+fast (``signoff sim signoff/tbpf.toml tail --corner C``, schematic).
+
+Two smaller faults showed on the way. An off code switch at V_GS = 0 with 1 V across it leaked
+65 nA at 125 C, 3 % of the CODE 0 current (16 % at L = 0.3 um, because the kit's longer devices
+have the lower threshold), so an off bit now dumps its units into vdd and its switch sees a
+negative V_GS. In weak inversion a 4 um device carried 0.11 of a 16 um one rather than 0.25,
+so every current ratio now uses m.
+
+Tank common mode ran away at start-up
+-------------------------------------
+The tank common mode rose from 0.41 V to 0.98 V within a microsecond of EN at tt. The CMFB's
+trim sources came on at full current within 0.1 us while its error amplifier slewed the sinks'
+gate up from ground at 0.32 V/us. Until run rises the trim outputs are now steered onto the
+sinks' gate, so trim settles where the sources and sinks balance, and at run both outputs move
+to the tank together. The CMFB takes run as its enable, like the G_M. The largest excursion
+after EN beyond the span from the starting to the settled level is now 1.4, 0.6 and 5.5 mV at
+tt, slow and fast (tune bench, schematic, signoff sim of commit a062d02). Before run the tank
+sits at the input common mode, about 0.1 V from V_R, because the CMFB must stay off in test
+mode.
+
+Smaller CMFB faults met on the way: at slow and 1.08 V the 0.13 um enable switches could not
+pass current at 0.53 V and the loop found no crossing (now L = 0.5 um), and at fast the
+pull-downs gated by ibn leaked and left 8.3 mV of static error (now gated from an inverted
+enable).
+
+Whole-circuit operating point with EN low
+-----------------------------------------
+The whole circuit failed its operating point at tt and slow while EN was low, and tt passed
+before only by source stepping. Nodes of the CMFB, the DAC and the ring stages had only gmin to
+a rail. Every block now gives such nodes a level while it is off: the ring stages hold node up
+with a small PMOS, the start latch is built from keepers that are set or cleared by NMOS
+pull-downs, and the CMFB, DAC and bias pull their off nodes to a rail.
+
+Rings pulled each other through the detectors
+---------------------------------------------
+With each signal ring on its own RC branches of vbs, vbp and vr, the rings still pulled where
+their edges met. A detector's select moves its output node from one data input to the other
+at every edge of ring N and kicks both inputs by up to 1 V. On the first inverter of a tap
+buffer that kick reached the ring node through the Miller capacitance. The signal-ring taps now
+have three inverters, and the detectors take the second and third, so the kick is about 40
+times weaker at the ring. The pull bench gives a frequency change at 1 mV within 0, 3.6 and
+7.8 % of K_VCO times 1 mV and a phase step at 20 mV within 2.3, 2.8 and 4.6 % of its mean at
+tt, slow and fast (schematic, ``signoff sim signoff/tbpf.toml pull --corner C``).
+
+Test-mode count lost parity pulses
+----------------------------------
+The counter now clocks a counter on every tap and adds the five for each ring, so no edge is
+lost in a parity gate. In the testmode runs CNT_P agrees with five times ring P's tap 0 edges
+within 0.6 counts at every corner.
