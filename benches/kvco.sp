@@ -11,7 +11,7 @@ rref refsrc ref 100
 
 * tank nodes follow V_R through bench amplifiers
 etankp tankpr 0 vr 0 1
-vstep tankp tankpr pwl(0 20m 5u 20m 5.01u -20m)
+vstep tankp tankpr pwl(0 20m 7u 20m 7.01u -20m)
 etankn tankn 0 vr 0 1
 
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
@@ -40,13 +40,15 @@ ctapn3 tapn3 0 3f
 ctapn4 tapn4 0 3f
 
 .control
+* The first window opens at 5.5 us, because at the slow corner the pull-up bias of the signal rings
+* settles for about 3 us after EN.
 save v(tapp0) v(tapn0) v(xcore.br0) v(vr)
-tran 0.5n 7u 0 0.5n
-meas tran period_high trig v(tapp0) val=0.6 rise=1 from=3.5u targ v(tapp0) val=0.6 rise=21 from=3.5u
-meas tran period_low trig v(tapp0) val=0.6 rise=1 from=5.5u targ v(tapp0) val=0.6 rise=21 from=5.5u
-meas tran period_n trig v(tapn0) val=0.6 rise=1 from=5.5u targ v(tapn0) val=0.6 rise=21 from=5.5u
-meas tran period_r trig v(xcore.br0) val=0.6 rise=1 from=5.5u targ v(xcore.br0) val=0.6 rise=21 from=5.5u
-meas tran vr_level avg v(vr) from=5.5u to=7u
+tran 0.5n 9u 0 0.5n
+meas tran period_high trig v(tapp0) val=0.6 rise=1 from=5.5u targ v(tapp0) val=0.6 rise=21 from=5.5u
+meas tran period_low trig v(tapp0) val=0.6 rise=1 from=7.5u targ v(tapp0) val=0.6 rise=21 from=7.5u
+meas tran period_n trig v(tapn0) val=0.6 rise=1 from=7.5u targ v(tapn0) val=0.6 rise=21 from=7.5u
+meas tran period_r trig v(xcore.br0) val=0.6 rise=1 from=7.5u targ v(xcore.br0) val=0.6 rise=21 from=7.5u
+meas tran vr_level avg v(vr) from=7.5u to=9u
 let f_high_mhz = 20/period_high/1e6
 let f_low_mhz = 20/period_low/1e6
 let f_ring_n_mhz = 20/period_n/1e6

@@ -8,11 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.lock import rising_edges
 from measure.waveform import read_wrdata, uniform
 
-STEP_AT = 3e-6
-STEP_DV = 20e-3
+STEP_AT = 5e-6
 LOSS = (40e-9, 85e-9)
-BEFORE = (2.4e-6, 3.0e-6)
-RAMP = (3.15e-6, 3.9e-6)
+BEFORE = (4.2e-6, 5.0e-6)
+RAMP = (5.15e-6, 5.9e-6)
 GRID = 0.25e-9
 
 record = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop_delay.txt")
@@ -34,27 +33,38 @@ period = float(np.mean(np.diff(edges)))
 # The code-scaled loss carries its share of the node current at once, so it is taken out with the
 # conductance found while the G_M was off.
 early = (t >= LOSS[0]) & (t <= LOSS[1])
-conductance = float(np.mean(record["inductor"][early]) / np.mean(record["v(delta)"][early]))
-grid, current = uniform(t, record["inductor"] - conductance * record["v(delta)"], GRID)
+conductance = float(np.mean(record["inductor"][early]) / np.mean(record["across"][early]))
+grid, current = uniform(t, record["inductor"] - conductance * record["across"], GRID)
 count = int(round(period / GRID))
 smooth = np.convolve(current, np.ones(count) / count, mode="same")
 inside = (grid > grid[0] + period) & (grid < grid[-1] - period)
 grid, smooth = grid[inside], smooth[inside]
 
-# RAMP AGAINST THE LEVEL BEFORE THE STEP
-before = (grid >= BEFORE[0]) & (grid <= BEFORE[1])
-level = float(smooth[before].mean())
-ramp = (grid >= RAMP[0]) & (grid <= RAMP[1])
-slope, offset = np.polyfit(grid[ramp] - STEP_AT, smooth[ramp], 1)
-if slope <= 0:
-    sys.exit(f"inductor current falls by {-slope:.3g} A/s after a positive step")
-delay = (level - offset) / slope
-rms = float(np.sqrt(np.mean((smooth[ramp] - (slope * (grid[ramp] - STEP_AT) + offset)) ** 2)))
+# DELAY AND INDUCTANCE
+# The G_M current drops part of the step on the 100 Ohm, so the voltage across the tank sags as the
+# current grows and the ramp bends. The current is therefore fitted to the flux of the voltage
+# across the tank, delayed by tau and averaged like the current, plus the drift that the tank offset
+# gives before the step. Tau is where the fit is best, and L is the flux over the current.
+times, across = uniform(t, record["across"], GRID)
+flux = np.cumsum(across) * GRID
+flux = np.convolve(flux, np.ones(count) / count, mode="same")
+fit = (grid >= BEFORE[0]) & (grid <= RAMP[1])
+best = None
+for delay in np.arange(-20e-9, 60e-9, 0.25e-9):
+    delayed = np.interp(grid[fit] - delay, times, flux)
+    basis = np.column_stack([np.ones(delayed.size), grid[fit] - STEP_AT, delayed])
+    weights, residual = np.linalg.lstsq(basis, smooth[fit], rcond=None)[:2]
+    if best is None or residual[0] < best[0]:
+        best = (float(residual[0]), delay, weights)
+residual, delay, weights = best
+if weights[2] <= 0:
+    sys.exit(f"inductor current falls with the flux ({weights[2]:.3g} A/Vs)")
+rms = np.sqrt(residual / np.count_nonzero(fit))
+during = (times >= RAMP[0]) & (times <= RAMP[1])
 
 print(f"ring_mhz = {1 / period / 1e6:.3f}")
 print(f"loss_us = {conductance * 1e6:.3f}")
-print(f"level_ua = {level * 1e6:.3f}")
-print(f"slope_ua_per_us = {slope * 1e-6 * 1e6:.3f}")
-print(f"ramp_rms_na = {rms * 1e9:.1f}")
+print(f"across_mv = {float(np.mean(across[during])) * 1e3:.2f}")
+print(f"fit_rms_na = {rms * 1e9:.1f}")
 print(f"tau_ns = {delay * 1e9:.2f}")
-print(f"l_mh = {STEP_DV / slope * 1e3:.3f}")
+print(f"l_mh = {1 / weights[2] * 1e3:.3f}")

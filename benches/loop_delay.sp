@@ -1,6 +1,6 @@
 tbpf loop delay from a tank step to the G_M current
 * Block bench: tbpf_bias, tbpf_core, tbpf_loop and tbpf_gm at CODE 19 with the PLL closed. Each tank
-* node is held through 100 Ohm by its own bench source, and dV steps from 0 to 20 mV at 3 us.
+* node is held through 100 Ohm by its own bench source, and dV steps from 0 to 20 mV at 5 us.
 
 * SUPPLY AND BIAS
 vdd vdd 0 dc {vdd}
@@ -30,7 +30,7 @@ evrcopy vrcopy 0 vr 0 1
 rvrfilter vrcopy vrslow 1k
 cvrfilter vrslow 0 1n
 * The first 20 mV, while EN is low and the G_M is off, measure the code-scaled loss between the nodes.
-vdelta delta 0 pwl(0 20m 90n 20m 91n 0 3u 0 3.001u 20m)
+vdelta delta 0 pwl(0 20m 90n 20m 91n 0 5u 0 5.001u 20m)
 bsourcep sourcep 0 v = v(vrslow) + 0.5*v(delta)
 bsourcen sourcen 0 v = v(vrslow) - 0.5*v(delta)
 rsourcep sourcep tankp 100
@@ -60,9 +60,10 @@ ctapn4 tapn4 0 3f
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(sourcep) v(sourcen) v(tapp0) v(delta)
-tran 0.5n 4.5u 0 0.5n
+tran 0.5n 6.5u 0 0.5n
 let inductor = 0.5*((v(tankn) - v(sourcen)) - (v(tankp) - v(sourcep)))/100
-wrdata loop_delay.txt inductor v(tapp0) v(delta)
+let across = v(tankp) - v(tankn)
+wrdata loop_delay.txt inductor across v(tapp0) v(delta)
 rusage all
 .endc
 .end
