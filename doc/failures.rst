@@ -351,3 +351,39 @@ Test-mode count lost parity pulses
 The counter now clocks a counter on every tap and adds the five for each ring, so no edge is
 lost in a parity gate. In the testmode runs CNT_P agrees with five times ring P's tap 0 edges
 within 0.6 counts at every corner.
+
+Phase steps blurred by the time step
+------------------------------------
+In the pull bench at 0.5 ns steps the phase step between the rings per ring cycle spread by
+about 15 % from the integration error alone, and at 0.2 ns by about 0.05 degrees (tt probes of
+the core). The pull bench therefore runs at 0.2 ns and takes its phases on the ring nodes p0
+and n0, where the detectors' kick does not reach. The whole-circuit benches still run at
+0.5 ns for their CPU time, so their Q carries part of this error.
+
+Ring N enabled for 0.7 ns at EN
+-------------------------------
+The first test-mode gate took its reset through the inverted enable, which lags en, and gave
+ring N a 0.7 ns enable pulse when EN rose (scratch test-exit run, tt). The gate now takes en
+and test directly, with a PMOS that holds its stack node while EN is low.
+
+Bias branches slowed the start of the rings
+-------------------------------------------
+The ring's own branch capacitors add 2 pF each to vbp and vr, and at slow the rings' bias now
+settles for about 3 us after EN. The kvco bench read 6.31 against 7.10 MHz/V at slow because its
+windows opened while the bias still moved, and lock went from 0.85 to 1.54 us at tt. The kvco
+and pull windows now open later. Lock stays well within its 10 us limit.
+
+Wire loads cost time points
+---------------------------
+The estimated wire loads on the core's logic raised the time points of a 4 us core run by 14 %
+and roughly doubled the rejected points (tt). The pll bench went from 12.6 to 17.6 CPU-s/us
+with the new core, which also has 237 more equations (rest devices, keepers, third buffer
+inverters, bias branches). The loads stay, as estimates of real wire.
+
+Loop delay not yet measured
+---------------------------
+The loop_delay bench holds the tank through 100 Ohm, steps it by 20 mV and fits the G_M
+current against the tank flux. The current ramp bends, partly because the tank sags by about
+1.6 mV across the holding resistors as the current grows, and at slow it starts at about 60 %
+of its later slope. The fitted delay moves with the fit window (-12 ns at tt, 60 ns at slow and
+-15 ns at fast), so no delay is taken from it yet.
