@@ -1,11 +1,15 @@
 * SWITCHED G_M CELL
 * xor high steers the whole tail out of tankp, so tankp gets -I_tail/2 and tankn +I_tail/2.
-* The tail is cascoded from the same gate pair as its reference in tbpf_gm.
+* Each side has its own cascode above its steering switch, so common sits at a level set by vgc
+* and not by whichever tank node is on. With one cascode under the pair, common followed the tank
+* node that was on, and the charge it moved between tankp and tankn at every toggle was a loss of
+* several uS across the tank.
 .subckt tbpf_gm_cell xor xorb vgn vgc tankp tankn vss
-xsteerp tankp xor common vss sg13_lv_nmos w=8u l=0.13u   $ wide, so the cascode keeps its V_DS at slow
-xsteern tankn xorb common vss sg13_lv_nmos w=8u l=0.13u
-xtail tailmid vgn vss vss sg13_lv_nmos w=4u l=8u m=4     $ I_tail up to 24 uA
-xtailc common vgc tailmid vss sg13_lv_nmos w=8u l=1u m=4
+xcascp tankp vgc sidep vss sg13_lv_nmos w=8u l=1u m=4
+xcascn tankn vgc siden vss sg13_lv_nmos w=8u l=1u m=4
+xsteerp sidep xor common vss sg13_lv_nmos w=8u l=0.13u   $ wide, so the cascodes keep their V_DS at slow
+xsteern siden xorb common vss sg13_lv_nmos w=8u l=0.13u
+xtail common vgn vss vss sg13_lv_nmos w=4u l=8u m=4     $ I_tail up to 24 uA
 cwirecommon common vss 3f                                $ estimated wire load
 .ends
 
@@ -94,16 +98,19 @@ xoffgp vgp on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xcopy vgc vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32
 
 * TAIL REFERENCE
-* The stack's cascode is twice as wide as a tail's. The tails' cascodes see the tank level on
-* their drains and their sources rise with it, and the lower vgc takes that back.
-xdiodec vgc vgc vgn vss sg13_lv_nmos w=8u l=1u m=8
+* The stack's cascode is four times as wide as a tail's, so the tails' side nodes sit below vgn
+* and their cascodes keep about 75 mV of V_DS at slow, CODE 127. xrefsteer carries the drop of an
+* on steering switch into the stack.
+xdiodec vgc vgc refx vss sg13_lv_nmos w=8u l=1u m=16
+xrefsteer refx vdd vgn vss sg13_lv_nmos w=8u l=0.13u
 xdioden vgn vgn vss vss sg13_lv_nmos w=4u l=8u m=4
 xoffgc vgc off vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffgn vgn off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * HALF-TAILS
 * Their own quarter-current reference, so that the DAC's PMOS mirror carries no tank load.
-xhalfrefc vgh vgc hrefmid vss sg13_lv_nmos w=8u l=1u
+xhalfrefc vgh vgc hrefx vss sg13_lv_nmos w=8u l=1u
+xhalfsteer hrefx vdd hrefmid vss sg13_lv_nmos w=2u l=0.13u
 xhalfref hrefmid vgn vss vss sg13_lv_nmos w=4u l=8u
 xhalfdiode vgh vgh vdd vdd sg13_lv_pmos w=1u l=2u
 xhalfoff vgh on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
