@@ -102,6 +102,9 @@ abridge_out [ddone
 .control
 set wr_singlescale
 set wr_vecnames
+* The counter's bridges are XSPICE devices, for which ngspice drops trtol to 1 and
+* takes three times the time points. Keep the sign-off value.
+set xtrtol=14
 save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test) v(start) v(done)
 + v(xdut.vr) v(xdut.xor0)
 + v(cntp0) v(cntp1) v(cntp2) v(cntp3) v(cntp4) v(cntp5) v(cntp6) v(cntp7) v(cntp8) v(cntp9)
