@@ -13,8 +13,8 @@ from measure.waveform import read_wrdata
 # because at the slow corner the pull-up bias settles for about 3 us after EN.
 ZERO = (4.0e-6, 8.95e-6)
 SMALL = (10.0e-6, 15.95e-6)
-HIGH = (17.0e-6, 23.95e-6)
-LOW = (25.0e-6, 32.0e-6)
+HIGH = (17.0e-6, 19.95e-6)
+LOW = (21.0e-6, 24.0e-6)
 SMALL_DV = 1e-3
 LARGE_DV = 20e-3
 

@@ -20,7 +20,7 @@ rref refsrc ref 100
 evrcopy vrcopy 0 vr 0 1
 rvrfilter vrcopy vrslow 1k
 cvrfilter vrslow 0 300p
-vdelta delta 0 pwl(0 0 9u 0 9.01u 1m 16u 1m 16.01u 20m 24u 20m 24.01u -20m)
+vdelta delta 0 pwl(0 0 9u 0 9.01u 1m 16u 1m 16.01u 20m 20u 20m 20.01u -20m)
 bsourcep sourcep 0 v = v(vrslow) + 0.5*v(delta)
 bsourcen sourcen 0 v = v(vrslow) - 0.5*v(delta)
 rsourcep sourcep tankp 100
@@ -60,7 +60,7 @@ set wr_vecnames
 * selects, which moves their edges by up to 0.4 ns where the two rings' edges meet.
 * At 0.5 ns steps the integration error alone spreads the phase step per cycle by 15 %.
 save v(xcore.p0) v(xcore.n0)
-tran 0.2n 32u 0 0.2n
+tran 0.2n 24u 0 0.2n
 wrdata pull.txt v(xcore.p0) v(xcore.n0)
 rusage all
 .endc
