@@ -271,7 +271,7 @@ Near 1 MHz the tune bench gave Q 6.1 at CODE 12 and the bandpass bench 8.8 at CO
 CI run of 513829a. Each bench fitted its whole ring-down, whose swing was about 43 mV in tune,
 58 mV in bandpass and 11 mV in supply, and the rings' phase detectors are not linear over that
 range. Every ring-down is now fitted over one band of peak differential swing, from 40 mV down
-to 15 mV (``measure.ringdown.fit_band``), after an average over one ring period that removes
+to 20 mV (``measure.ringdown.fit_band``), after an average over one ring period that removes
 the G_M's ripple, and each bench prints the band it used. A band shorter than three cycles is
 widened, and the widened band is printed.
 

@@ -10,7 +10,7 @@ MIN_CYCLES = 3
 MAX_RMS_ERROR = 0.1  # of the envelope at its largest
 
 # Peak differential tank swing over which every bench fits Q, in V.
-Q_BAND = (40e-3, 15e-3)
+Q_BAND = (40e-3, 20e-3)
 
 
 @dataclass(frozen=True)
