@@ -25,5 +25,5 @@ xbridgen cm tankn cap_cmim w=18.2u l=18.2u                $ 0.5 pF
 xcommonp tankp vss cap_cmim w=51.6u l=51.6u               $ 4 pF
 xcommonn tankn vss cap_cmim w=51.6u l=51.6u               $ 4 pF
 xdiff1 tankp tankn cap_cmim w=50.56u l=50.56u             $ 3.84 pF, trimmed for 10.0 pF
-xdiff2 tankp tankn cap_cmim w=50.56u l=50.56u             $ 3.84 pF
+xdiff2 tankn tankp cap_cmim w=50.56u l=50.56u             $ 3.84 pF, plates swapped for balance
 .ends

@@ -115,3 +115,80 @@ Second review
        linear. compress reports the first 1 dB change in either direction.
      - compress at CODE 0 and 127, and tune for Q at both end codes. The branches are built;
        their size is a first cut from ring-downs at tt (doc/failures.rst).
+
+Review of the first transistor cut
+----------------------------------
+
+One reviewer read the cells, benches and notes of the first cut, and one block run measured the
+coupling of the signal rings. The statuses below are from ``signoff sim`` runs of the schematic
+on the commits named, and from the CI run that the README cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 10
+     - The signal rings pulled each other: at 2 mV of tank voltage their frequency difference
+       moved by 28 % of K_VCO times 2 mV, and at 20 mV the phase step per ring cycle ran from
+       1.05 to 5.96 degrees about a mean of 3.7.
+     - blocks q rows, p1db, l_count, psr
+     - Each signal ring takes vbs, vbp and vr through its own RC branch. Splitting one net at a
+       time then found the detectors' selects kicking the tap buffers, so the signal-ring taps
+       have a third inverter and the detectors read behind two.
+     - Block bench pull at every corner with the project's rows pull_small and pull_step
+       (at most 10 %): 0 % and 2.0 % at tt (commit of the pull windows, schematic), 3.6 % and
+       2.8 % at slow and 7.8 % and 4.6 % at fast (core branch, 32 us windows). Met.
+   * - 11
+     - The tail DAC's unit was 0.191 uA at CODE 0 against IBIAS/34 = 0.147 uA and fell by 22 %
+       to CODE 127.
+     - blocks f0_low, l_count
+     - IBIAS runs through the 34 unit diodes under a cascode, the DAC sinks are cascoded to the
+       diodes' level, and the cell tails are cascoded copies of a long PMOS mirror. The cascode
+       sits between each tank node and its steering switch, so the switches' common node does
+       not follow the tank.
+     - tail at every corner with the project's row tail_unit (at most 3 %): 1.11, 2.93 and
+       0.28 % at tt, slow and fast. Met, with little margin at slow.
+   * - 12
+     - Q at the 1 MHz code was 6.1, 36 and 5.1 at tt, slow and fast, and q_max read the G_M's
+       ripple at slow as a growing swing.
+     - blocks q_1mhz_typ, q_max
+     - After fix 10 the largest loss left was the G_M cell's common node, recharged from the
+       tank at every toggle (about 4 uS). With that gone, Q at 1 MHz rose above 20 at every
+       corner, and a fixed 3.2 uS branch now sets it, beside 0.046 uS a unit on CODE bits 3
+       to 6. The growth check averages over a ring period and ignores a swing below the ripple.
+       Every ring-down is fitted over one band of swing, 40 to 20 mV.
+     - tune at every corner. The loop_delay bench runs but gives no usable delay yet, so the
+       loss is set from ring-downs. Status in the README's results.
+   * - 13
+     - Leaving test mode restarted the gyrator at a random phase and kicked the tank by up to
+       0.56 V.
+     - costs start-up
+     - TEST clears the start latch, ring N keeps running in test mode, and when TEST falls ring
+       N stops and is released on a rising edge of ring P's tap 1 after a full low phase. The
+       CMFB and the G_M take run as their enable.
+     - testexit at tt with the project's row test_exit (at most 50 mV). Status in the README's
+       results.
+   * - 14
+     - One CI run took 250 to 434 CPU-minutes, and the whole circuit ran at 37 to 52 CPU-s/us.
+     - blocks CI
+     - trtol 14 (27 % fewer time points), one Q band so the kicks and windows are shorter,
+       testmode out of sign-off until it fits, benches of 12.5 to 30.8 us.
+     - The README's CPU table from the CI run. Open: the repaired circuit has about 240 more
+       equations, the estimated wire loads add time points, and it runs at about 27 CPU-s/us.
+
+Smaller findings of the same review:
+
+- Nodes with only gmin to a rail while EN is low now have a level in every block (doc/failures.rst,
+  "Whole-circuit operating point with EN low").
+- The tank common mode no longer runs away after EN: the CMFB's trim settles onto its sinks' gate
+  until run. tune prints cm_excursion_mv, held to 100 mV by the project's row cm_startup.
+- tune, bandpass and supply fit Q over the same band and print it, and tune averages the G_M's
+  ripple over one ring period instead of refusing the fast top-code fit. The lowest code's window
+  is 8 us, four cycles at 0.52 MHz.
+- The two MIM devices between the tank nodes now face opposite ways, so each tank node carries one
+  bottom plate.
