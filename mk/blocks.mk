@@ -1,4 +1,4 @@
-BLOCK_BENCHES := tail kvco pllstep ringrange
+BLOCK_BENCHES := tail kvco pllstep ringrange loop_delay
 
 .PHONY: blocks
 blocks: cosim
