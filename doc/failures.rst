@@ -387,3 +387,31 @@ current against the tank flux. The current ramp bends, partly because the tank s
 1.6 mV across the holding resistors as the current grows, and at slow it starts at about 60 %
 of its later slope. The fitted delay moves with the fit window (-12 ns at tt, 60 ns at slow and
 -15 ns at fast), so no delay is taken from it yet.
+
+Switched common node loaded the tank
+------------------------------------
+With the tail DAC cascoded, Q at the lowest code fell from 6.1 to 3.1 at tt. The steering pair's
+common node sat one V_GS below whichever tank node was on, so at every toggle of a cell its
+capacitance, about 48 fF with the wide switches and the tail cascode, was recharged from the
+other tank node. Five cells toggling twice a ring cycle made that a conductance of about 4 uS
+across the tank. The cascode now sits between each tank node and its steering switch, so the
+common node is held by the cascode gate and does not follow the tank, and the measured
+conductance at CODE 0 fell to 0.21 uS at tt and 0.26 uS at slow. Q at the lowest code at tt
+rose from 3.3 to 15.8 (tune bench, schematic). A first version with short, narrow cascodes lost
+the tail's accuracy at slow (21 to 47 % at CODE 127), because the kit's short NMOS need a much
+higher V_GS at ss and -40 C, which pushed the PMOS copy into triode.
+
+Q falls with the swing
+----------------------
+Three rounds of tune runs at every corner set the fixed and code-scaled loss. Q depends on the
+tank swing much more than a linear tank allows. At the slow corner the code nearest 1 MHz gave
+Q 54 over a swing of 48 to 40 mV (kick of 1.2 V) and, with 3.2 uS more fixed loss, decayed by
+about 0.65 a half cycle below 20 mV, a Q near 4. At tt the same code decays by 0.72 to 0.83 a
+cycle above 18 mV and by 0.45 below it, and the lowest code's decay speeds up in the same way.
+The rings behave as if they lock together at small phase differences, a dead zone of the
+inductor that the pull bench does not show, because it holds the tank through 100 Ohm and has no
+G_M. Two paths are suspected and neither is measured yet: the G_M cells' switching charge on the
+tank nodes, which lands on both rings' control shares at the edges of both rings, and the pull
+towards REF that the pull bench shows at dV = 0 (ring P's period 265 ps short when its tap 0
+rises 180 to 225 degrees after REF). The next step is a whole-circuit pull measurement, with the
+tank driven through its input resistors rather than held.
