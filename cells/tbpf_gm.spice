@@ -130,8 +130,8 @@ xcell4 xor4 xorb4 vgn vgc tankp tankn vss tbpf_gm_cell
 * switched branches add loss with CODE, so that the top code stays below Q 20. They are resistors,
 * because a diode pair would compress within 80 mV. Each branch is split at a switch on the tank
 * common mode. Codes below 8 switch nothing, as a unit there would be an 11 MOhm resistor.
-xlossfp tankp lossf vss rppd w=0.5u l=446.5u b=0             $ 2.2 uS, fixed
-xlossfn lossf tankn vss rppd w=0.5u l=446.5u b=0
+xlossfp tankp lossf vss rppd w=0.5u l=307u b=0               $ 3.2 uS, fixed
+xlossfn lossf tankn vss rppd w=0.5u l=307u b=0
 xloss3p tankp loss3p vss rppd w=0.5u l=2674.6u b=0           $ 8 units of 0.046 uS
 xloss3n loss3n tankn vss rppd w=0.5u l=2674.6u b=0
 xswitch3 loss3p loss3n code3 vdd vss tbpf_gm_switch
