@@ -8,52 +8,44 @@ column was run with ``--corner`` set to that corner.
 
 G_M tail current against CODE
 -----------------------------
-Bench ``tail``: tbpf_bias and tbpf_gm, tank nodes held at 0.5 V, every cell steering its tail
-out of tankp.
-
-=====  ===========  ===========  ================
-CODE   I_tail (uA)  unit (uA)    CM error (uA)
-=====  ===========  ===========  ================
-0      2.68         0.191        1.45
-1      2.85         0.190        1.48
-2      3.02         0.189        1.51
-4      3.35         0.186        1.56
-8      4.01         0.182        1.64
-16     5.31         0.177        1.70
-19     5.79         0.176        1.71
-32     7.82         0.170        1.63
-64     12.56        0.161        1.05
-127    21.13        0.150        -0.84
-=====  ===========  ===========  ================
-
-The unit current falls by 22 % from the bottom to the top of the code range, because the DAC
-node follows the PMOS diode's V_SG and the unit devices see less drain voltage at high
-current. f0 then spans a little less than the square root of 141/14. The CM error stays within
-the 9 uA trim of the CMFB.
-
-Ring K_VCO from the tank input
-------------------------------
-Bench ``kvco``: tbpf_bias, tbpf_core and tbpf_loop with the PLL closed, tankn on V_R and tankp
-stepped from V_R + 20 mV to V_R - 20 mV. Each figure is from
-``signoff sim signoff/tbpf.toml kvco --corner CORNER`` on the schematic.
+Bench ``tail``: tbpf_bias and tbpf_gm, tank nodes held on V_R, every cell steering its tail
+out of tankp. It prints the largest error of the unit current against IBIAS/34 over CODE 0, 19
+and 127, held to 3 % by the project's row tail_unit, the half-tail PMOS's margin to saturation
+and the tail's V_DS at CODE 127. Figures from ``signoff sim signoff/tbpf.toml tail --corner C``
+on the schematic of the cascoded DAC and the G_M cell with a cascode on each side.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          slow        fast
 ==============================  ==========  ==========  ==========
-Ring P at V_R + 20 mV (MHz)     16.115      16.171      16.052
-Ring P at V_R - 20 mV (MHz)     15.788      15.882      15.749
-Ring N at V_R (MHz)             15.945      16.022      15.857
-Replica at V_R, locked (MHz)    15.999      16.001      15.999
-K_VCO (MHz/V)                   8.16        7.21        7.57
+Unit error, worst code (%)      1.11        2.93        0.28
+Half-tail margin (mV)           318.7       224.8       399.0
+Tail V_DS at CODE 127 (mV)      380         434         341
 ==============================  ==========  ==========  ==========
 
-K_VCO is within the planned 6 to 10 MHz/V at every corner and close to 8 MHz/V at tt. Both
-signal rings start from EN and run within 0.9 % of the replica. They run slightly slow at tt
-and fast because the replica sees the 32 MHz ripple on vb through its convex frequency curve,
-while the signal rings take the filtered vbs. The offset is the same in both rings, so it
-moves no tank voltage. The staggered start was checked in a copy of the kvco deck that saved
-the taps at each corner (a scratch run, not a committed bench). The first tap edge of ring N
-came 16 to 22 ns after that of ring P, about a quarter period, as intended.
+The error at slow is mostly a slope with code, from -1.7 % at CODE 0 to -2.9 % at CODE 127,
+and leaves little margin. The first cut's DAC was 30 % high at CODE 0 at tt and 45 % at fast.
+
+Ring K_VCO from the tank input
+------------------------------
+Bench ``kvco``: tbpf_bias, tbpf_core and tbpf_loop with the PLL closed, tankn on V_R and tankp
+stepped from V_R + 20 mV to V_R - 20 mV. Bench ``pull`` holds both tank nodes at V_R +- dV/2
+through 100 Ohm each and takes K_VCO from dV = +-20 mV. Figures from
+``signoff sim signoff/tbpf.toml BENCH --corner C`` on the schematic of the core with its own
+bias branches for each signal ring.
+
+==============================  ==========  ==========  ==========
+Figure                          tt          slow        fast
+==============================  ==========  ==========  ==========
+K_VCO, kvco (MHz/V)             8.26        6.84        7.75
+K_VCO, pull (MHz/V)             8.42        7.10        7.53
+Change at 1 mV, error (%)       0           3.6         7.8
+Phase step at 20 mV, spread (%) 2.0         2.8         4.6
+Offset at dV = 0 (mV)           0.05        0.05        0.16
+==============================  ==========  ==========  ==========
+
+The tt column of pull is from its 24 us deck; slow and fast are from the earlier 32 us deck
+with the same windows at dV = 0 and 1 mV. The project's rows pull_small and pull_step hold the
+two middle rows to 10 % at every corner. The first cut's core gave 141.6 % and 111.7 % at tt.
 
 Replica range over the fine bias
 --------------------------------
@@ -77,10 +69,11 @@ fast corner's top is already 0.6 MHz from 24 MHz.
 
 Loop delay and inductance
 -------------------------
-Not measured yet. A first block bench held both tank nodes on V_R with bench amplifiers and
-stepped them 20 mV apart. With the loop open the rings free-run, so the phase between them
-drifted and the G_M current sat at its limit before the step. The delay and L will be taken
-with the loop closed, stepping the tank through 100 Ohm.
+Bench ``loop_delay``: tbpf_bias, tbpf_core, tbpf_loop and tbpf_gm at CODE 19, the tank held
+through 100 Ohm and stepped by 20 mV. L from the current against the tank flux is 2.35, 2.97 and
+2.25 mH at tt, slow and fast (2.06 mH from pi/(K_VCO I_tail M) at tt). The delay from a line fit
+of the current moves with the fit window, from -12 to -25 ns at tt and 60 to 68 ns at slow, so no
+delay is taken from this bench yet and the loss was set from ring-downs of the tune bench.
 
 Ring supply sensitivity
 -----------------------
@@ -100,6 +93,12 @@ tt       0.789       343                0.588            28.9
 slow     0.984       183                0.777            16.2
 fast     0.783       619                0.442            44.3
 =======  ==========  =================  ===============  ==================
+
+With the core's own bias branches for each signal ring, lock is 1.54, 1.99 and 1.47 us at tt,
+slow and fast and the ripple at the loop's vbs node 32.7, 16.9 and 54.5 mVpp. The extra 2 pF on
+vbp and vr slows the start of the bias. The signal rings' gates now sit behind a further
+100 kOhm and 1 pF, whose ripple at 32 MHz is estimated at a twentieth of that at vbs and was not
+simulated. The replica spans 12.85 to 21.85, 11.22 to 18.01 and 14.13 to 23.56 MHz (ringrange).
 
 The first 0.4 to 0.5 us of each lock time is the start of the bias, because vbp and V_R settle
 on their decoupling capacitors before the rings run. The loop then locks within 0.5 us. The vb
