@@ -30,7 +30,7 @@ open item.
        PLL: replica ring + XOR against REF (tbpf_core) -> filter vb, vbs (tbpf_loop) -> fine share
        bias (tbpf_bias): V_R, vrt, pull-up bias, G_M unit current from IBIAS
        test switch (tbpf_testsw): tankp <- VTEST, tankn <- vrt in test mode
-       counter (rtl/tbpf_counter.sv): tap parity edges over 256 REF cycles
+       counter (rtl/tbpf_counter.sv): rising edges of each ring's five taps over 256 REF cycles
 ```
 
 ## Results
@@ -91,10 +91,10 @@ whole circuit and 135 CPU-minutes for CI.
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
 | CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x IBIAS/34 |
-| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica |
+| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N restarts a quarter period after ring P |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
-| CNT_P[11:0], CNT_N[11:0] | output | parity edges of rings P and N in the window |
+| CNT_P[11:0], CNT_N[11:0] | output | rising edges of the five taps of ring P and of ring N in the window |
 | DONE | output | counts are valid |
 
 The SPICE top cell (cells/tbpf.spice) brings out the ten buffered ring taps (tapp, tapn) to the counter, which
@@ -103,7 +103,9 @@ is logic and is simulated through ngspice's d_cosim.
 ## Use
 
 `make sim` runs the main bench (bandpass) at the typical corner and prints its figures. `make test` runs the
-unit tests and then `signoff run` on each configuration in signoff/.
+unit tests and then `signoff run` on each configuration in signoff/. `make blocks` runs the block benches of
+doc/budgets.rst at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
+because one run takes 42 us of the whole circuit with the counter in d_cosim.
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machines here) and
 ngspice 45, Icarus Verilog, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages into
