@@ -415,3 +415,13 @@ tank nodes, which lands on both rings' control shares at the edges of both rings
 towards REF that the pull bench shows at dV = 0 (ring P's period 265 ps short when its tap 0
 rises 180 to 225 degrees after REF). The next step is a whole-circuit pull measurement, with the
 tank driven through its input resistors rather than held.
+
+Pull at 1 mV within the integration error
+-----------------------------------------
+In the CI run of d9fbdd6 the pull bench gave a frequency change at 1 mV of 0.0, 14.5 and 0.8 %
+off K_VCO times 1 mV at tt, slow and fast. The same deck with trtol 7 in place of the sign-off
+14 gave 28.4, 9.9 and 0.3 % (``signoff sim signoff/tbpf.toml pull --corner C`` with an
+``.option trtol=7`` line, schematic), and the difference at dV = 0 moved from -0.4 to -3.1 kHz
+at tt. The change the bench looks for is about 8 kHz, so the numerical error of the ring
+frequencies is a sizeable part of it. The bench keeps the sign-off options. Longer windows, or
+the phase slope fitted over several steps of dV, would resolve the small-signal pull better.

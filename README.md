@@ -7,11 +7,12 @@ rings turn their phase difference into PWM, and five switched G_M cells return t
 so that L = pi / (K_VCO * I_tail * M) with M = 5 tap pairs. A Type-I PLL locks a replica ring to the 16 MHz
 reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and -40 to 125 C.
 
-This is the first transistor cut. Nothing is drawn yet, and every figure below is from the schematic. At the
-typical corner the macro works as a bandpass filter: the main row bandpass_typ is met with 22.7 dB. Q at 1 MHz is
-below its typical limit, the balance between the rings' phase lag and the code-scaled loss moves too far over the
-corners, and the compress, supply and testmode rows are not met or not measured yet. signoff/pending lists every
-open item.
+This is the first transistor cut with the repairs of its design review. Nothing is drawn yet, and every figure
+below is from the schematic. The macro works as a bandpass filter at tt and fast, and the tuning range, lock,
+start-up, CMFB and power rows are met at every corner. Q at 1 MHz is 14.8 at tt. The open problem is that Q falls
+with the tank swing, most at the slow and fast corners, and at slow the tank holds a 30 mV oscillation after
+start-up, so the slow figures of Q, bandpass and compression are not measured and supply rejection is missed.
+signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -35,50 +36,69 @@ open item.
 
 ## Results
 
-All figures are from the schematic, in one `.ci/run` on a clean clone of commit 513829a (`signoff run
-signoff/tbpf.toml`, 2026-12-20), whose circuits and decks are those of this commit. Later commits changed only
-the pending list, the documents and the testmode deck, which is not in sign-off yet. "n.m." means that the bench
-ran but printed no figure for the row, with the reason on signoff/pending.
+All figures are from the schematic, in one `.ci/run` on a clean clone of commit d9fbdd6 (`signoff run
+signoff/tbpf.toml`, 2026-12-20), which ended SIGNOFF FAIL only because its pending list was not yet rewritten.
+Later commits changed only the pending list and the documents. "n.m." means
+that the bench ran but printed no figure for the row, with the reason on signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| f0_low (MHz) | at most 0.8 | 0.737 | n.m. | 0.803 | open |
-| f0_high (MHz) | at least 1.6 | 2.085 | 1.677 | n.m. | open |
-| q_1mhz_typ | at least 10 | 6.09 | | | open |
-| q_1mhz | at least 5 | 6.09 | 36.1 | 5.13 | met |
-| q_max | at most 30, no oscillation | 9.42 | -429 (grows) | n.m. | open |
-| startup (us) | at most 20 | 4.17 | 4.73 | 3.21 | met |
-| lock (us) | at most 10 | 0.85 | 1.11 | 0.85 | met |
-| cmfb_pm (deg) | at least 45 | 77.8 | 74.1 | 77.6 | met |
-| power (uW) | at most 400 | 298.2 | | | met |
-| bandpass_typ (dB) | at least 20 | 22.74 | | | met |
-| bandpass (dB) | at least 15 | 22.74 | 33.70 | 16.42 | met |
+| f0_low (MHz) | at most 0.8 | 0.645 | 0.536 | 0.645 | met |
+| f0_high (MHz) | at least 1.6 | 2.036 | 1.767 | 2.046 | met |
+| q_1mhz_typ | at least 10 | 14.8 | | | met |
+| q_1mhz | at least 5 | 14.8 | n.m. | 5.14 | open |
+| q_max | at most 30, no oscillation | 14.8 | n.m. | 11.0 | open |
+| startup (us) | at most 20 | 2.76 | 2.98 | 1.93 | met |
+| lock (us) | at most 10 | 1.48 | 1.86 | 1.28 | met |
+| cmfb_pm (deg) | at least 45 | 76.3 | 74.9 | 73.6 | met |
+| power (uW) | at most 400 | 302.4 | | | met |
+| bandpass_typ (dB) | at least 20 | 21.24 | | | met |
+| bandpass (dB) | at least 15 | 21.24 | n.m. | 18.26 | open |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | open |
-| psr (dB), 3 samples a corner | at least 20 | 15.1, 16.2, 5.9 | n.m., n.m., 19.4 | 22.5, 0.1, 7.3 | open |
-| l_count | at most 10 % | testmode not in sign-off yet | | | open |
+| psr (dB), 3 samples a corner | at least 20 | 9.8, 11.4, -1.2 | n.m., -8.5, -10.6 | 8.4, 8.6, 13.1 | open |
+| l_count | at most 10 % | testmode outside CI | | | open |
 | model_f0, settle, counter and flow rows | | not built yet | | | open |
 
-The planted PLL filter fault is caught by the row lock in the same run. At the code nearest 1 MHz the bandpass bench
-found Q 8.8, 46.9 and 4.9 at tt, slow and fast, and a passband gain of -5.8, +7.0 and -8.6 dB. The spread is the open
-problem of this cut (doc/failures.rst).
+The project's own rows from the design review of the first cut:
 
-Block figures (schematic, `signoff sim` of the block benches, doc/budgets.rst): K_VCO 8.2, 7.2 and 7.6 MHz/V at tt,
-slow and fast, replica range 13.1 to 21.8 MHz at tt, PLL damping 0.51 to 0.56.
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| pull_small (%) | at most 10 | 0.0 | 14.5 | 0.8 | open |
+| pull_step (%) | at most 10 | 2.0 | 2.1 | 1.3 | met |
+| tail_unit (%) | at most 3 | 1.11 | 2.93 | 0.28 | met |
+| cm_startup (mV) | at most 100 | 1.08 | 0.53 | 3.18 | met |
+| cmfb_static (mV) | at most 5 | 0.30 | 0.69 | 0.30 | met |
+| test_exit (mV) | at most 50 | 73.8 | | | open |
+
+The planted PLL filter fault is caught by the row lock in the same run (11.9 us at every corner). Every Q is fitted
+over the same band of tank swing, 40 to 20 mV, and at the code nearest 1 MHz the bandpass bench found Q 13.4 at tt
+(CODE 16) against 14.8 in the tune bench (CODE 20), and a passband gain of -5.0 dB. The pull_small figure moves with the
+integration tolerance (doc/failures.rst).
+
+Block figures (schematic, `signoff sim` of the block benches, doc/budgets.rst): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
+slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBIAS/34 at CODE 0, 19 and 127.
 
 ### CPU time
 
-ngspice analysis time for each run of the same CI run, on eight cores with two other simulations beside it. The
-whole `signoff run` took 47 minutes and 250 CPU-minutes. The plan allows 8 CPU-s per simulated microsecond for the
-whole circuit and 135 CPU-minutes for CI.
+ngspice analysis time of each run in the same CI run, on eight cores. The whole `signoff run` took 30 minutes. Its
+simulations took 176 CPU-minutes for the rows and 6 for the planted fault, 183 in all, and 344 us of whole-circuit
+time. The plan allows 25 CPU-s per simulated microsecond for the whole circuit at tt, 400 us of whole-circuit time
+including 60 us kept for the model, 180 CPU-minutes in all and 15 minutes for any one run.
 
 | Bench | Simulated us | tt CPU s | slow CPU s | fast CPU s | CPU s/us |
 | --- | --- | --- | --- | --- | --- |
-| pll (core, loop, bias) | 12 | 324 | 302 | 300 | 25 to 27 |
-| tune (whole circuit) | 20.5 | 1069 | 1001 | 913 | 45 to 52 |
-| bandpass | 16.5 | 702 | 665 | 607 | 37 to 43 |
-| supply, per sample | 23 | 1130 to 1170 | 987 to 1014 | 880 to 916 | 38 to 51 |
-| compress | 35 | 1773 | failed at its operating point | 1469 | 42 to 51 |
+| tune (whole circuit) | 20.2 | 571 | 524 | 506 | 25 to 28 |
+| bandpass | 12.5 | 309 | 279 | 266 | 21 to 25 |
+| supply, per sample | 15.5 | 448 to 450 | 392 to 407 | 346 to 387 | 22 to 29 |
+| compress | 30.8 | 912 | 844 | 771 | 25 to 30 |
+| testexit | 13.5 | 301 | | | 22 |
+| pull (core, loop, bias; 0.2 ns steps) | 24 | 422 | 414 | 404 | 17 to 18 |
+| pll (core, loop, bias) | 12 | 154 | 130 | 139 | 11 to 13 |
+| pll with the planted fault | 12 | 141 | 125 | 111 | 9 to 12 |
 
+Totals: tune 1601, bandpass 853, supply 3640, compress 2528, testexit 301, pull 1240, pll 423, fault 377 CPU-s
+(cmfb and tail, which print no analysis time, take a few seconds). The budget is missed by a little on every count
+(cpu_budget on signoff/pending). testmode runs outside CI: one run at tt took 1479 CPU-s for its 42 us.
 
 ## Ports
 
