@@ -37,15 +37,16 @@ bias branches for each signal ring.
 Figure                          tt          slow        fast
 ==============================  ==========  ==========  ==========
 K_VCO, kvco (MHz/V)             8.26        6.84        7.75
-K_VCO, pull (MHz/V)             8.42        7.10        7.53
-Change at 1 mV, error (%)       0           3.6         7.8
-Phase step at 20 mV, spread (%) 2.0         2.8         4.6
-Offset at dV = 0 (mV)           0.05        0.05        0.16
+K_VCO, pull (MHz/V)             8.42        7.22        7.55
+Change at 1 mV, error (%)       0.0         14.5        0.8
+Phase step at 20 mV, spread (%) 2.0         2.1         1.3
+Offset at dV = 0 (mV)           0.05        0.01        0.04
 ==============================  ==========  ==========  ==========
 
-The tt column of pull is from its 24 us deck; slow and fast are from the earlier 32 us deck
-with the same windows at dV = 0 and 1 mV. The project's rows pull_small and pull_step hold the
-two middle rows to 10 % at every corner. The first cut's core gave 141.6 % and 111.7 % at tt.
+The kvco column is from ``signoff sim``, and the pull figures are from the CI run of d9fbdd6.
+The project's rows pull_small and pull_step hold the two middle rows to 10 % at every corner.
+The first cut's core gave 141.6 % and 111.7 % at tt. The change at 1 mV is near the integration
+error of the bench (doc/failures.rst).
 
 Replica range over the fine bias
 --------------------------------

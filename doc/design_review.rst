@@ -141,8 +141,10 @@ on the commits named, and from the CI run that the README cites.
        time then found the detectors' selects kicking the tap buffers, so the signal-ring taps
        have a third inverter and the detectors read behind two.
      - Block bench pull at every corner with the project's rows pull_small and pull_step
-       (at most 10 %): 0 % and 2.0 % at tt (commit of the pull windows, schematic), 3.6 % and
-       2.8 % at slow and 7.8 % and 4.6 % at fast (core branch, 32 us windows). Met.
+       (at most 10 %): 0.0 and 2.0 % at tt, 14.5 and 2.1 % at slow, 0.8 and 1.3 % at fast (CI
+       run of d9fbdd6, schematic). pull_step met; pull_small open at slow, where the figure is
+       near the bench's integration error. The whole circuit still shows a small-signal
+       dead zone that this bench cannot see (doc/failures.rst, "Q falls with the swing").
    * - 11
      - The tail DAC's unit was 0.191 uA at CODE 0 against IBIAS/34 = 0.147 uA and fell by 22 %
        to CODE 127.
@@ -162,8 +164,9 @@ on the commits named, and from the CI run that the README cites.
        corner, and a fixed 3.2 uS branch now sets it, beside 0.046 uS a unit on CODE bits 3
        to 6. The growth check averages over a ring period and ignores a swing below the ripple.
        Every ring-down is fitted over one band of swing, 40 to 20 mV.
-     - tune at every corner. The loop_delay bench runs but gives no usable delay yet, so the
-       loss is set from ring-downs. Status in the README's results.
+     - tune at every corner: Q at the 1 MHz code 14.8 at tt and 5.1 at fast, no fit at slow;
+       q_max 14.8 and 11.0, no fit at slow (CI run of d9fbdd6). Open, because Q falls with the
+       swing. The loop_delay bench runs but gives no usable delay yet.
    * - 13
      - Leaving test mode restarted the gyrator at a random phase and kicked the tank by up to
        0.56 V.
@@ -171,15 +174,17 @@ on the commits named, and from the CI run that the README cites.
      - TEST clears the start latch, ring N keeps running in test mode, and when TEST falls ring
        N stops and is released on a rising edge of ring P's tap 1 after a full low phase. The
        CMFB and the G_M take run as their enable.
-     - testexit at tt with the project's row test_exit (at most 50 mV). Status in the README's
-       results.
+     - testexit at tt with the project's row test_exit (at most 50 mV): 73.8 mV (CI run of
+       d9fbdd6), against 97 mV before the repair. Open.
    * - 14
      - One CI run took 250 to 434 CPU-minutes, and the whole circuit ran at 37 to 52 CPU-s/us.
      - blocks CI
      - trtol 14 (27 % fewer time points), one Q band so the kicks and windows are shorter,
        testmode out of sign-off until it fits, benches of 12.5 to 30.8 us.
-     - The README's CPU table from the CI run. Open: the repaired circuit has about 240 more
-       equations, the estimated wire loads add time points, and it runs at about 27 CPU-s/us.
+     - The README's CPU table from the CI run of d9fbdd6: 30 minutes on eight cores, 183
+       CPU-minutes, 344 us of whole-circuit time, 25 to 30 CPU-s/us. Open by a few percent on
+       each count (cpu_budget): the repaired circuit has about 240 more equations and the
+       estimated wire loads add time points.
 
 Smaller findings of the same review:
 
