@@ -317,8 +317,8 @@ trim sources came on at full current within 0.1 us while its error amplifier sle
 gate up from ground at 0.32 V/us. Until run rises the trim outputs are now steered onto the
 sinks' gate, so trim settles where the sources and sinks balance, and at run both outputs move
 to the tank together. The CMFB takes run as its enable, like the G_M. The largest excursion
-after EN beyond the span from the starting to the settled level is now 1.4, 0.6 and 5.5 mV at
-tt, slow and fast (tune bench, schematic, signoff sim of commit a062d02). Before run the tank
+after EN beyond the span from the starting to the settled level is now 1.08, 0.53 and 3.18 mV
+at tt, slow and fast (tune bench, schematic, CI run of d9fbdd6). Before run the tank
 sits at the input common mode, about 0.1 V from V_R, because the CMFB must stay off in test
 mode.
 
