@@ -408,13 +408,23 @@ tank swing much more than a linear tank allows. At the slow corner the code near
 Q 54 over a swing of 48 to 40 mV (kick of 1.2 V) and, with 3.2 uS more fixed loss, decayed by
 about 0.65 a half cycle below 20 mV, a Q near 4. At tt the same code decays by 0.72 to 0.83 a
 cycle above 18 mV and by 0.45 below it, and the lowest code's decay speeds up in the same way.
-The rings behave as if they lock together at small phase differences, a dead zone of the
-inductor that the pull bench does not show, because it holds the tank through 100 Ohm and has no
-G_M. Two paths are suspected and neither is measured yet: the G_M cells' switching charge on the
-tank nodes, which lands on both rings' control shares at the edges of both rings, and the pull
-towards REF that the pull bench shows at dV = 0 (ring P's period 265 ps short when its tap 0
-rises 180 to 225 degrees after REF). The next step is a whole-circuit pull measurement, with the
-tank driven through its input resistors rather than held.
+The rings lock together at small phase differences, a dead zone of the inductor that the pull
+bench does not show, because it holds the tank through 100 Ohm and has no G_M. The tap-0 edges
+that the tune bench saves show it. Over windows of 0.25 us at the code nearest 1 MHz, the
+frequency difference of rings P and N follows K_VCO times the tank difference within about 20 %
+at tt down to 7 mV. At slow it does so above 10 mV, but from 14.6 to 16.6 us the tank holds a
+difference of -2 to -6 mV, which asks for -15 to -47 kHz, while the rings run within -15 to
++15 kHz of each other and their frequencies against the replica move together. The tank then
+keeps a standing offset instead of ringing (CI run of d9fbdd6, tune bench, schematic). Both rings
+also run 0.5 to 1.5 % below the replica at tt, which moves no tank voltage.
+
+The locking path lies outside the core alone. The likely one is the G_M cells' switching charge:
+each toggle of a cell, at an edge of either ring, moves charge between a tank node and its side
+cascode, and the tank nodes are the rings' control inputs, so each ring is kicked at the other's
+edges. A second candidate is the pull towards REF that the pull bench shows at dV = 0 (ring P's
+period 265 ps short when its tap 0 rises 180 to 225 degrees after REF). The next step is to
+measure the kick on the control shares in the whole circuit, then either keep the G_M's charge
+off the control gates at the ring frequency or make it common to both tank nodes.
 
 Pull at 1 mV within the integration error
 -----------------------------------------
