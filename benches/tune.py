@@ -91,10 +91,7 @@ settled_cm = average(t, common, *settled)
 early_t, early_cm = window(t, common, ENABLE_AT, first_kick)
 outside = np.flatnonzero(np.abs(early_cm - settled_cm) > CM_BAND)
 # A common mode still outside the band at the first kick has not settled, and prints the whole span.
-if outside.size and outside[-1] + 1 == early_t.size:
-    cm_time = early_t[-1] - ENABLE_AT
-else:
-    cm_time = (early_t[outside[-1] + 1] if outside.size else early_t[0]) - ENABLE_AT
+cm_time = (early_t[min(outside[-1] + 1, early_t.size - 1)] if outside.size else early_t[0]) - ENABLE_AT
 print(f"lock_us = {locked * 1e6:.3f}")
 print(f"cm_settle_us = {cm_time * 1e6:.3f}")
 print(f"cm_excursion_mv = {1000 * excursion(early_t, early_cm, settled_cm):.2f}")

@@ -43,8 +43,8 @@ def oscillates(t, v, period, growth_limit=1.5):
     """
     t, v = as_series(t, v)
     smooth_t, smooth_v = period_average(t, v, period)
-    ripple = np.ptp(v[(t >= smooth_t[0]) & (t <= smooth_t[-1])]
-                    - np.interp(t[(t >= smooth_t[0]) & (t <= smooth_t[-1])], smooth_t, smooth_v))
+    covered = (t >= smooth_t[0]) & (t <= smooth_t[-1])
+    ripple = np.ptp(v[covered] - np.interp(t[covered], smooth_t, smooth_v))
     f0, q, growth = swing(smooth_t, smooth_v)
     tu, vu = uniform(smooth_t, smooth_v, (smooth_t[-1] - smooth_t[0]) / 20000)
     last_cycle = tu >= tu[-1] - 1 / f0
