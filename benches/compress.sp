@@ -26,7 +26,7 @@ save v(outp) v(outn) v(srcp) v(srcn)
 stop when time = 6.8u
 stop when time = 20.8u
 stop when time = 23.8u
-tran 0.5n 30.8u 0 0.5n
+tran 0.25n 30.8u 0 0.25n
 
 * LOWEST CODE
 * f0 from the ring-down before the tone: the strongest line on a 50 kHz grid, then the

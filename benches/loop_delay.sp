@@ -60,7 +60,7 @@ ctapn4 tapn4 0 3f
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(sourcep) v(sourcen) v(tapp0) v(delta)
-tran 0.5n 6.5u 0 0.5n
+tran 0.25n 6.5u 0 0.25n
 let inductor = 0.5*((v(tankn) - v(sourcen)) - (v(tankp) - v(sourcep)))/100
 let across = v(tankp) - v(tankn)
 wrdata loop_delay.txt inductor across v(tapp0) v(delta)

@@ -22,7 +22,7 @@ set wr_vecnames
 save v(outp) v(outn) v(srcp) v(srcn) v(vdd) v(codeval) v(probe2)
 stop when time = 6.5u
 stop when time = 11u
-tran 0.5n 15.5u 0 0.5n
+tran 0.25n 15.5u 0 0.25n
 
 * code nearest 1 MHz, f0 squared in proportion to 14 + CODE
 meas tran first when v(probe2)=0 rise=1 from=4.3u

@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(test) v(codeval)
 stop when time = 8.2u
-tran 0.5n 13.5u 0 0.5n
+tran 0.25n 13.5u 0 0.25n
 
 alter vcode dc = 127
 resume

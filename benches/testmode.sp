@@ -114,7 +114,7 @@ save v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test) 
 stop when time = 3.6u
 stop when time = 22.025u
 stop when time = 38.72u
-tran 0.5n 41.99u 0 0.5n
+tran 0.25n 41.99u 0 0.25n
 
 * TANK COMMON MODE AND OFFSET, TEST LOW
 * The common mode swings by several hundred mV for 3 us after EN, so it is read as late as the

@@ -22,7 +22,7 @@ set wr_vecnames
 save v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval) v(probe2)
 stop when time = 12.15u
 stop when time = 16.95u
-tran 0.5n 20.2u 0 0.5n
+tran 0.25n 20.2u 0 0.25n
 
 * code nearest 1 MHz, from f0 at the lowest code and f0 squared in proportion to 14 + CODE
 meas tran first when v(probe2)=0 rise=1 from=4.7u

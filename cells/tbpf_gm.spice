@@ -127,7 +127,8 @@ xcell4 xor4 xorb4 vgn vgc tankp tankn vss tbpf_gm_cell
 * CODE-SCALED LOSS
 * The rings give the gyrator a conductance that moves with code and corner, and with the G_M cell's
 * common node held still it is small or negative. The fixed branch sets Q near 1 MHz, and the
-* switched branches add loss with CODE, so that the top code stays below Q 20. They are resistors,
+* switched branches add loss with CODE, so that the top code stays below Q 20. Bits 5 and 6 take a
+* larger unit, because the rings' own conductance falls with code most at slow. They are resistors,
 * because a diode pair would compress within 80 mV. Each branch is split at a switch on the tank
 * common mode. Codes below 8 switch nothing, as a unit there would be an 11 MOhm resistor.
 xlossfp tankp lossf vss rppd w=0.5u l=307u b=0               $ 3.2 uS, fixed
@@ -138,11 +139,11 @@ xswitch3 loss3p loss3n code3 vdd vss tbpf_gm_switch
 xloss4p tankp loss4p vss rppd w=0.5u l=1337.3u b=0           $ 16 units
 xloss4n loss4n tankn vss rppd w=0.5u l=1337.3u b=0
 xswitch4 loss4p loss4n code4 vdd vss tbpf_gm_switch
-xloss5p tankp loss5p vss rppd w=0.5u l=668.7u b=0            $ 32 units
-xloss5n loss5n tankn vss rppd w=0.5u l=668.7u b=0
+xloss5p tankp loss5p vss rppd w=0.5u l=452.4u b=0            $ 32 units of 0.068 uS
+xloss5n loss5n tankn vss rppd w=0.5u l=452.4u b=0
 xswitch5 loss5p loss5n code5 vdd vss tbpf_gm_switch
-xloss6p tankp loss6p vss rppd w=0.5u l=334.3u b=0            $ 64 units
-xloss6n loss6n tankn vss rppd w=0.5u l=334.3u b=0
+xloss6p tankp loss6p vss rppd w=0.5u l=226.2u b=0            $ 64 units of 0.068 uS
+xloss6n loss6n tankn vss rppd w=0.5u l=226.2u b=0
 xswitch6 loss6p loss6n code6 vdd vss tbpf_gm_switch
 
 * WIRES

@@ -418,13 +418,55 @@ difference of -2 to -6 mV, which asks for -15 to -47 kHz, while the rings run wi
 keeps a standing offset instead of ringing (CI run of d9fbdd6, tune bench, schematic). Both rings
 also run 0.5 to 1.5 % below the replica at tt, which moves no tank voltage.
 
-The locking path lies outside the core alone. The likely one is the G_M cells' switching charge:
-each toggle of a cell, at an edge of either ring, moves charge between a tank node and its side
-cascode, and the tank nodes are the rings' control inputs, so each ring is kicked at the other's
-edges. A second candidate is the pull towards REF that the pull bench shows at dV = 0 (ring P's
-period 265 ps short when its tap 0 rises 180 to 225 degrees after REF). The next step is to
-measure the kick on the control shares in the whole circuit, then either keep the G_M's charge
-off the control gates at the ring frequency or make it common to both tank nodes.
+The likely path then seemed to be the G_M cells' switching charge on the tank nodes, which are
+the rings' control inputs. The next note shows that the dead zone was the solver's.
+
+The dead zone was the integration error
+---------------------------------------
+Scratch runs of the tune deck of the CI run of d9fbdd6, with CODE held at the code nearest
+1 MHz (20 at tt, 34 at slow), one kick of 0.65 V at 4 us and 12 us in all (schematic), split the
+dead zone from the circuit. With ideal buffers between the tank nodes and the rings' control
+gates, so that no ring kick reaches the tank, the ring-down was the same as without them: the
+rings do not lock through the tank. The integration settings did change it. Q fitted over
+40 to 20 mV with ``measure.ringdown.fit_band`` after the ripple is averaged over a ring period,
+and the analysis time of each run with six to ten runs side by side on eight cores:
+
+==========================================  ===========  ===========  ============
+integration, maximum step                    Q at tt      Q at slow    CPU-s/us, tt
+==========================================  ===========  ===========  ============
+gear, reltol 1e-3, trtol 14, 0.5 ns          12.4         44.9         22
+gear, trtol 1, 0.5 ns                        14.1                      59
+gear, reltol 1e-4, 0.5 ns                    14.2         16.9         55
+gear, trtol 14, 0.1 ns                       9.7          13.0         40
+trapezoidal, trtol 14, 0.5 ns                14.8, 11.3   15.5, 15.1   15
+trapezoidal, trtol 14, 0.25 ns               14.3, 12.4   12.0         21
+gear, reltol 3e-5, trtol 7, 0.5 ns           13.0         11.3         100
+==========================================  ===========  ===========  ============
+
+The last row is the reference. Where a cell holds two figures, the second is the same run with
+the kick 50 ns later, which shows the scatter of one fit. In the reference run the tank decays
+at Q 11 to 14 from 41 mV down to 9 mV at tt, and the rings' frequency difference follows
+K_VCO times the tank voltage down to 2 mV (25 kHz at 1.8 mV, -19 kHz at -2.1 mV, over windows of
+0.25 us): no dead zone, no standing offset and no oscillation. With the sign-off options of the
+CI run the same deck gave Q 3 to 6 below 20 mV at tt, and at slow a swing that stayed near
+30 mV for 6 us.
+
+Cause: the information of the gyrator is in the ring edges. A tank swing of 3 mV moves an edge
+by about 0.25 ns over half a cycle of f0, and gear integration with trtol 14 and 0.5 ns steps
+errs by a sizeable part of that per cycle, depending on where the edges of the two rings fall
+between time points. That error acts as a phase-dependent pull between the rings and as a
+loop delay of about 1.5 ns, which raises Q at tt and, at slow, more than cancels the loss.
+The choice of trtol 14 in "Time points set by the truncation error" was part of it: it moved
+the tap-0 delay from ring P to ring N by 0.4 ns.
+
+Fix: the sign-off options use the trapezoidal rule, and the whole-circuit decks run at 0.25 ns
+steps; the rings and detectors now have slow enough edges that the trapezoidal ringing of
+"Solver stalls in every larger run" did not return in the tune, bandpass, supply, compress,
+testexit, pll, pull, tail and cmfb benches at one corner each. This costs about as much as
+the old settings and comes within 10 to 25 % of the reference in Q. The code-scaled loss was
+set again against these runs (bits 5 and 6 take 0.068 uS a unit in place of 0.046 uS, as
+the top code gave Q 31 at slow). The reference settings stay far beyond the CPU budget, so a
+single Q still scatters by about 10 % between runs that differ only in the kick's timing.
 
 Pull at 1 mV within the integration error
 -----------------------------------------
@@ -435,3 +477,34 @@ off K_VCO times 1 mV at tt, slow and fast. The same deck with trtol 7 in place o
 at tt. The change the bench looks for is about 8 kHz, so the numerical error of the ring
 frequencies is a sizeable part of it. The bench keeps the sign-off options. Longer windows, or
 the phase slope fitted over several steps of dV, would resolve the small-signal pull better.
+
+Bandpass main kick on the find kick's ring
+------------------------------------------
+With the trapezoidal rule at 0.25 ns the bandpass bench refused every corner: the find kick at
+CODE 19 and the start-up still rang at 7.7, 7.5 and 9.7 mV before the main kick at tt, slow and
+fast, against 54, 48 and 61 mV after it, over the 10 % that its removal is trusted to (signoff
+sim, schematic). A CODE 19 ring near 1 MHz decays with a time constant of about 4 us, and the
+main kick came 3.2 us after the find kick.
+
+Fix: the find kick is at CODE 0, whose Q is about 6, and the code nearest 1 MHz is taken from
+f0 there in the same way as in the tune bench. The change of code steps the tank as well, so
+the main kick now comes 1.5 us after it and lasts 300 ns. Left over: 1.2 mV at tt and 5.1 mV
+at fast. At slow the change from CODE 0 to 31 still leaves 10.5 mV against 55 mV, and the
+bandpass row stays open there. The step at a code change is not understood yet; the next step
+is to measure the G_M's output current across the change.
+
+Supply bench reads its own ringing
+----------------------------------
+At tt without mismatch the supply bench gave a supply gain of -12.0 dB and psr 8.1 dB with
+CODE held at 21. The same deck with every block on a separate ripple-free supply, so that the
+ripple reaches no device, still gave -10.4 dB and psr 7.4 dB; with one block at a time on the
+clean supply it gave -11.4 (core), -13.5 (CMFB), -18.7 (bias) and -22.1 dB (G_M) (scratch runs
+of the supply deck of ``signoff sim signoff/tbpf.toml supply --corner tt --samples 0``,
+schematic, trapezoidal rule at 0.25 ns). The bench measures the 1 MHz part of a 4 us window
+that starts 0.5 us after the code change, and at the code nearest 1 MHz the tank's own ringing
+from the find kick and the code change, a few mV at an f0 within 2 % of 1 MHz, cannot be told
+from a 1 MHz tone over four cycles. The psr figures of the CI runs so far are this floor, not
+the circuit's supply rejection.
+
+Not fixed yet: the leak must be read against a ripple-free twin of the same run, or with the
+ringing gone. psr stays on the pending list with this reason.
