@@ -141,10 +141,12 @@ on the commits named, and from the CI run that the README cites.
        time then found the detectors' selects kicking the tap buffers, so the signal-ring taps
        have a third inverter and the detectors read behind two.
      - Block bench pull at every corner with the project's rows pull_small and pull_step
-       (at most 10 %): 0.0 and 2.0 % at tt, 14.5 and 2.1 % at slow, 0.8 and 1.3 % at fast (CI
-       run of d9fbdd6, schematic). pull_step met; pull_small open at slow, where the figure is
-       near the bench's integration error. The whole circuit still shows a small-signal
-       dead zone that this bench cannot see (doc/failures.rst, "Q falls with the swing").
+       (at most 10 %): 0.7 and 0.5 % at tt, 16.1 and 1.8 % at slow, 0.8 and 0.6 % at fast (CI
+       run of 171a20d, schematic). pull_step met; pull_small open at slow, where the figure is
+       near the bench's integration error. The small-signal dead zone that the whole circuit
+       seemed to show was the integration error (doc/failures.rst, "The dead zone was the
+       integration error"): with ideal buffers between the tank and the control gates the
+       ring-down did not change, and a reference run at reltol 3e-5 showed none.
    * - 11
      - The tail DAC's unit was 0.191 uA at CODE 0 against IBIAS/34 = 0.147 uA and fell by 22 %
        to CODE 127.
@@ -164,9 +166,11 @@ on the commits named, and from the CI run that the README cites.
        corner, and a fixed 3.2 uS branch now sets it, beside 0.046 uS a unit on CODE bits 3
        to 6. The growth check averages over a ring period and ignores a swing below the ripple.
        Every ring-down is fitted over one band of swing, 40 to 20 mV.
-     - tune at every corner: Q at the 1 MHz code 14.8 at tt and 5.1 at fast, no fit at slow;
-       q_max 14.8 and 11.0, no fit at slow (CI run of d9fbdd6). Open, because Q falls with the
-       swing. The loop_delay bench runs but gives no usable delay yet.
+     - tune at every corner: Q at the 1 MHz code 13.7, 11.3 and 10.9 at tt, slow and fast;
+       q_max 17.9, 17.0 and 13.1 (CI run of 171a20d, trapezoidal rule at 0.25 ns, bits 5 and
+       6 at 0.068 uS a unit). Met. One fit scatters by about 10 %, and the sign-off
+       integration reads Q 10 to 35 % above a reference at five times the CPU (q_accuracy).
+       The loop_delay bench runs but gives no usable delay yet.
    * - 13
      - Leaving test mode restarted the gyrator at a random phase and kicked the tank by up to
        0.56 V.
@@ -174,13 +178,15 @@ on the commits named, and from the CI run that the README cites.
      - TEST clears the start latch, ring N keeps running in test mode, and when TEST falls ring
        N stops and is released on a rising edge of ring P's tap 1 after a full low phase. The
        CMFB and the G_M take run as their enable.
-     - testexit at tt with the project's row test_exit (at most 50 mV): 73.8 mV (CI run of
-       d9fbdd6), against 97 mV before the repair. Open.
+     - testexit at tt with the project's row test_exit (at most 50 mV): 70.9 mV (CI run of
+       171a20d), against 97 mV before the repair. Open.
    * - 14
      - One CI run took 250 to 434 CPU-minutes, and the whole circuit ran at 37 to 52 CPU-s/us.
      - blocks CI
-     - trtol 14 (27 % fewer time points), one Q band so the kicks and windows are shorter,
-       testmode out of sign-off until it fits, benches of 12.5 to 30.8 us.
+     - One Q band so the kicks and windows are shorter, testmode out of sign-off until it
+       fits, benches of 12 to 30.8 us. trtol 14 cut 27 % of the time points but erred by a
+       large part of the signal; the trapezoidal rule at 0.25 ns costs about the same as gear
+       at 0.5 ns and is far more accurate.
      - The README's CPU table from the CI run of d9fbdd6: 30 minutes on eight cores, 183
        CPU-minutes, 344 us of whole-circuit time, 25 to 30 CPU-s/us. Open by a few percent on
        each count (cpu_budget): the repaired circuit has about 240 more equations and the

@@ -487,11 +487,13 @@ sim, schematic). A CODE 19 ring near 1 MHz decays with a time constant of about 
 main kick came 3.2 us after the find kick.
 
 Fix: the find kick is at CODE 0, whose Q is about 6, and the code nearest 1 MHz is taken from
-f0 there in the same way as in the tune bench. The change of code steps the tank as well, so
-the main kick now comes 1.5 us after it and lasts 300 ns. Left over: 1.2 mV at tt and 5.1 mV
-at fast. At slow the change from CODE 0 to 31 still leaves 10.5 mV against 55 mV, and the
-bandpass row stays open there. The step at a code change is not understood yet; the next step
-is to measure the G_M's output current across the change.
+f0 there in the same way as in the tune bench. The main kick now comes 1.5 us after the code
+change and lasts 300 ns. Left over: 1.2 mV at tt and 5.1 mV at fast (CI run of 171a20d). At
+slow 10.5 mV are left against 55 mV, and the bandpass row stays open there. A run of the same
+deck at slow without kicks, with CODE stepped from 0 to 31 at 5 us, showed no step at the
+change: the tank rang at 9.5 mV from start-up at 3.5 us and at 5.9 mV at 4.5 us, and decayed
+slowly at the new code. What is left at slow is that start-up ring and the find kick's; a find
+kick of 0.1 V left 9.9 mV. The start-up ring at slow is the next thing to mend.
 
 Supply bench reads its own ringing
 ----------------------------------
