@@ -37,13 +37,15 @@ bias branches for each signal ring.
 Figure                          tt          slow        fast
 ==============================  ==========  ==========  ==========
 K_VCO, kvco (MHz/V)             8.26        6.84        7.75
-K_VCO, pull (MHz/V)             8.42        7.22        7.55
-Change at 1 mV, error (%)       0.0         14.5        0.8
-Phase step at 20 mV, spread (%) 2.0         2.1         1.3
-Offset at dV = 0 (mV)           0.05        0.01        0.04
+K_VCO, pull (MHz/V)             8.42        7.23        7.55
+Change at 1 mV, error (%)       0.7         16.1        0.8
+Phase step at 20 mV, spread (%) 0.5         1.8         0.6
+Offset at dV = 0 (mV)           0.06        0.03        0.02
 ==============================  ==========  ==========  ==========
 
-The kvco column is from ``signoff sim``, and the pull figures are from the CI run of d9fbdd6.
+The kvco row is from ``signoff sim`` with gear integration, and the pull rows are from the CI run
+of 974f2fa (trapezoidal rule; with gear in the CI run of d9fbdd6 they were 0.0, 14.5 and 0.8 %
+and 2.0, 2.1 and 1.3 %).
 The project's rows pull_small and pull_step hold the two middle rows to 10 % at every corner.
 The first cut's core gave 141.6 % and 111.7 % at tt. The change at 1 mV is near the integration
 error of the bench (doc/failures.rst).

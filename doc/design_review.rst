@@ -185,12 +185,12 @@ on the commits named, and from the CI run that the README cites.
      - blocks CI
      - One Q band so the kicks and windows are shorter, testmode out of sign-off until it
        fits, benches of 12 to 30.8 us. trtol 14 cut 27 % of the time points but erred by a
-       large part of the signal; the trapezoidal rule at 0.25 ns costs about the same as gear
-       at 0.5 ns and is far more accurate.
-     - The README's CPU table from the CI run of d9fbdd6: 30 minutes on eight cores, 183
-       CPU-minutes, 344 us of whole-circuit time, 25 to 30 CPU-s/us. Open by a few percent on
-       each count (cpu_budget): the repaired circuit has about 240 more equations and the
-       estimated wire loads add time points.
+       large part of the signal; the trapezoidal rule at 0.25 ns is far more accurate than gear
+       at 0.5 ns and costs about 14 % more.
+     - The README's CPU table from the CI run of 974f2fa: 33 minutes on eight cores, 208
+       CPU-minutes, 348 us of whole-circuit time, 25 to 34 CPU-s/us. Open (cpu_budget): the
+       accurate integration costs about 14 % more than the old settings, and the budget is
+       missed by 16 % in CPU-minutes and 2 % in whole-circuit time.
 
 Smaller findings of the same review:
 

@@ -439,7 +439,8 @@ gear, trtol 1, 0.5 ns                        14.1                      59
 gear, reltol 1e-4, 0.5 ns                    14.2         16.9         55
 gear, trtol 14, 0.1 ns                       9.7          13.0         40
 trapezoidal, trtol 14, 0.5 ns                14.8, 11.3   15.5, 15.1   15
-trapezoidal, trtol 14, 0.25 ns               14.3, 12.4   12.0         21
+trapezoidal, trtol 14, 0.25 ns               14.3, 12.4   12.0, 12.1   21
+trapezoidal, trtol 14, 0.35 ns               12.3, 14.0   13.5, 14.6   18
 gear, reltol 3e-5, trtol 7, 0.5 ns           13.0         11.3         100
 ==========================================  ===========  ===========  ============
 
@@ -462,8 +463,11 @@ the tap-0 delay from ring P to ring N by 0.4 ns.
 Fix: the sign-off options use the trapezoidal rule, and the whole-circuit decks run at 0.25 ns
 steps; the rings and detectors now have slow enough edges that the trapezoidal ringing of
 "Solver stalls in every larger run" did not return in the tune, bandpass, supply, compress,
-testexit, pll, pull, tail and cmfb benches at one corner each. This costs about as much as
-the old settings and comes within 10 to 25 % of the reference in Q. The code-scaled loss was
+testexit, pll, pull, tail and cmfb benches at one corner each, nor in the CI run. It comes
+within 10 % of the reference in Q at slow, where 0.35 ns steps read 20 to 30 % high (the
+0.35 ns row's CPU figure is from the same batch as a 0.25 ns run that took 21 % more), and it
+costs more CPU: the CI run of 974f2fa took 208 ngspice CPU-minutes against 183 for the CI run
+of d9fbdd6, with the bandpass bench 1.5 us longer (cpu_budget). The code-scaled loss was
 set again against these runs (bits 5 and 6 take 0.068 uS a unit in place of 0.046 uS, as
 the top code gave Q 31 at slow). The reference settings stay far beyond the CPU budget, so a
 single Q still scatters by about 10 % between runs that differ only in the kick's timing.
@@ -494,6 +498,16 @@ deck at slow without kicks, with CODE stepped from 0 to 31 at 5 us, showed no st
 change: the tank rang at 9.5 mV from start-up at 3.5 us and at 5.9 mV at 4.5 us, and decayed
 slowly at the new code. What is left at slow is that start-up ring and the find kick's; a find
 kick of 0.1 V left 9.9 mV. The start-up ring at slow is the next thing to mend.
+
+The tap-0 edges that the tune bench saves show where that ring comes from (CI run of 171a20d).
+Ring N starts at 80, 75 and 100 to 119 degrees of tap 0 behind ring P at tt, slow and fast, not
+at 90, and at tt and slow it stays there with the tank at rest for 1.5 us, so no G_M current
+acts on it yet. The G_M's mirror gates are large (the PMOS mirror alone is 32 devices of 3 by
+6 um) and charge from the tail current; that they settle late is a reading of these records,
+not yet a measurement. When the current arrives it pulls the phase to
+90 degrees and the tank rings, at 4 to 5 mV at tt and 9.5 mV at slow by 3.5 us; at fast, where
+the current comes sooner, it rings at 13 to 23 mV from 1 us. A release nearer 90 degrees, or a
+G_M that comes on with the rings, is the mend to try.
 
 Supply bench reads its own ringing
 ----------------------------------

@@ -86,25 +86,29 @@ slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBI
 
 ### CPU time
 
-ngspice analysis time of each run in the same CI run, on eight cores. The whole `signoff run` took 30 minutes. Its
-simulations took 176 CPU-minutes for the rows and 6 for the planted fault, 183 in all, and 344 us of whole-circuit
-time. The plan allows 25 CPU-s per simulated microsecond for the whole circuit at tt, 400 us of whole-circuit time
-including 60 us kept for the model, 180 CPU-minutes in all and 15 minutes for any one run.
+ngspice analysis time of each run in a second `.ci/run` on a clean clone, of commit 974f2fa (later than 171a20d by
+documents and the crossed-corner files only), on eight cores with nothing else running; it gave the same figures
+as the run above. The whole `signoff run` took 33 minutes. Its simulations took 208 CPU-minutes (200 for the rows,
+8 for the planted fault) and 348 us of whole-circuit time. The plan allows 25 CPU-s per simulated microsecond for the
+whole circuit at tt, 400 us of whole-circuit time including 60 us kept for the model, 180 CPU-minutes in all and 15
+minutes for any one run.
 
 | Bench | Simulated us | tt CPU s | slow CPU s | fast CPU s | CPU s/us |
 | --- | --- | --- | --- | --- | --- |
-| tune (whole circuit) | 20.2 | 571 | 524 | 506 | 25 to 28 |
-| bandpass | 12.5 | 309 | 279 | 266 | 21 to 25 |
-| supply, per sample | 15.5 | 448 to 450 | 392 to 407 | 346 to 387 | 22 to 29 |
-| compress | 30.8 | 912 | 844 | 771 | 25 to 30 |
-| testexit | 13.5 | 301 | | | 22 |
-| pull (core, loop, bias; 0.2 ns steps) | 24 | 422 | 414 | 404 | 17 to 18 |
-| pll (core, loop, bias) | 12 | 154 | 130 | 139 | 11 to 13 |
-| pll with the planted fault | 12 | 141 | 125 | 111 | 9 to 12 |
+| tune (whole circuit) | 20.2 | 523 | 547 | 514 | 25 to 27 |
+| bandpass | 14 | 427 | 454 | 420 | 30 to 32 |
+| supply, per sample | 15.5 | 405 to 430 | 452 to 466 | 444 to 479 | 26 to 31 |
+| compress | 30.8 | 855 | 848 | 815 | 26 to 28 |
+| testexit | 13.5 | 461 | | | 34 |
+| pull (core, loop, bias; 0.2 ns steps) | 24 | 556 | 560 | 539 | 22 to 23 |
+| pll (core, loop, bias; 0.5 ns steps) | 12 | 160 | 150 | 162 | 13 to 14 |
+| pll with the planted fault | 12 | 190 | 148 | 155 | 12 to 16 |
 
-Totals: tune 1601, bandpass 853, supply 3640, compress 2528, testexit 301, pull 1240, pll 423, fault 377 CPU-s
-(cmfb and tail, which print no analysis time, take a few seconds). The budget is missed by a little on every count
-(cpu_budget on signoff/pending). testmode runs outside CI: one run at tt took 1479 CPU-s for its 42 us.
+Totals: tune 1584, bandpass 1302, supply 4028, compress 2518, testexit 461, pull 1654, pll 472, fault 493 CPU-s
+(cmfb and tail, which print no analysis time, take a few seconds). The whole-circuit decks now run the trapezoidal
+rule at 0.25 ns steps, for accuracy (design failures, "The dead zone was the integration error"), and the budget is
+missed by 16 % in CPU-minutes, by 2 % in whole-circuit time and by 1 to 9 CPU-s/us (cpu_budget on signoff/pending).
+testmode runs outside CI.
 
 ## Ports
 
