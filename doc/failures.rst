@@ -500,14 +500,20 @@ slowly at the new code. What is left at slow is that start-up ring and the find 
 kick of 0.1 V left 9.9 mV. The start-up ring at slow is the next thing to mend.
 
 The tap-0 edges that the tune bench saves show where that ring comes from (CI run of 171a20d).
-Ring N starts at 80, 75 and 100 to 119 degrees of tap 0 behind ring P at tt, slow and fast, not
-at 90, and at tt and slow it stays there with the tank at rest for 1.5 us, so no G_M current
-acts on it yet. The G_M's mirror gates are large (the PMOS mirror alone is 32 devices of 3 by
-6 um) and charge from the tail current; that they settle late is a reading of these records,
-not yet a measurement. When the current arrives it pulls the phase to
-90 degrees and the tank rings, at 4 to 5 mV at tt and 9.5 mV at slow by 3.5 us; at fast, where
-the current comes sooner, it rings at 13 to 23 mV from 1 us. A release nearer 90 degrees, or a
-G_M that comes on with the rings, is the mend to try.
+Within 0.3 us of its release ring N runs 80 and 75 degrees of tap 0 behind ring P at tt and
+slow, not 90, and moves between 96 and 119 degrees at fast. At tt and slow it stays there with
+the tank at rest for 1.5 us, so no G_M current acts on it yet. A run of the tune deck at slow to 5 us without kicks, saving the G_M's bias
+nodes (scratch, schematic, trapezoidal rule at 0.25 ns), measured it: run rises at 1.06 us,
+but the tail gate vgn stays near 0 V until 1.5 us at CODE 34 and 2.0 us at CODE 0, and settles
+at 2.1 and 2.85 us, behind vcas (1.8 us) and the PMOS mirror vgp (1.8 and 2.2 us). The tank
+then rings at 25 mV at CODE 34 and 9.5 mV at CODE 0. When the current arrives it pulls the
+phase to 90 degrees and the tank rings, at 4 to 5 mV at tt and 9.5 mV at slow by 3.5 us in the
+tune bench; at fast the phase moves from the start and the tank rings at 13 to 23 mV from 1 us.
+A G_M that came on with the rings would meet the same phase error, which sets the ring's
+amplitude (about f0/K_VCO times the error in radians, 20 mV for 10 degrees at 1 MHz), so the
+mend to try is a release of ring N nearer 90 degrees, held there until the G_M's current has
+arrived. The same kind of error sets the swing after TEST falls (row test_exit): 20.5 mV at
+CODE 19 and 70.9 mV at CODE 127, where f0 is twice as high.
 
 Supply bench reads its own ringing
 ----------------------------------
