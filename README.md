@@ -108,7 +108,8 @@ Totals: tune 1584, bandpass 1302, supply 4028, compress 2518, testexit 461, pull
 (cmfb and tail, which print no analysis time, take a few seconds). The whole-circuit decks now run the trapezoidal
 rule at 0.25 ns steps, for accuracy (design failures, "The dead zone was the integration error"), and the budget is
 missed by 16 % in CPU-minutes, by 2 % in whole-circuit time and by 1 to 9 CPU-s/us (cpu_budget on signoff/pending).
-testmode runs outside CI.
+testmode runs outside CI. A third clean-clone run, of 873fc6a, gave the same figures in 30 minutes and 205
+CPU-minutes, with compress at 856 to 907 CPU-s a corner, at or just over the 15 minutes allowed for one run.
 
 ## Ports
 
@@ -135,7 +136,8 @@ is logic and is simulated through ngspice's d_cosim.
 `make sim` runs the main bench (bandpass) at the typical corner and prints its figures. `make test` runs the
 unit tests and then `signoff run` on each configuration in signoff/. `make blocks` runs the block benches of
 doc/budgets.rst at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
-because one run takes 42 us of the whole circuit with the counter in d_cosim.
+because one run takes 42 us of the whole circuit with the counter in d_cosim. `make crossed` runs each block's
+shortest bench at the five crossed corners of doc/corners.rst, also outside CI.
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machines here) and
 ngspice 45, Icarus Verilog, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages into
