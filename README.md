@@ -8,12 +8,13 @@ so that L = pi / (K_VCO * I_tail * M) with M = 5 tap pairs. A Type-I PLL locks a
 reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and -40 to 125 C.
 
 This is the first transistor cut with the repairs of its design review. Nothing is drawn yet, and every figure
-below is from the schematic. The macro works as a bandpass filter at every corner: the tuning range, Q at 1 MHz
+below is from the schematic. The tank tunes and rings down at every corner: the tuning range, Q at 1 MHz
 (13.7, 11.3 and 10.9 at tt, slow and fast), the highest Q, lock, start-up, CMFB and power rows are met. The
 small-signal dead zone of the last cut was the solver's integration error, not the circuit's (design failures,
 "The dead zone was the integration error"). Open: supply rejection, whose bench reads its own ringing; the
 compression point, whose bench does not yet trust its small-signal reference; the bandpass row at slow; the
-test-mode exit; the pull at 1 mV at slow; two crossed corners; and the unbuilt model, logic, flow and layout.
+test-mode exit; the pull at 1 mV at slow; three items of the crossed corners; and the unbuilt model, logic, flow
+and layout.
 signoff/pending lists every open item.
 
 ## Block diagram
