@@ -4,11 +4,10 @@ tbpf bandpass selectivity at the code nearest 1 MHz
 .param code=0 incm=0.6
 
 * INPUT
-* A small kick at CODE 0 gives f0 there, from which the code nearest 1 MHz is set as in the tune
-* bench, so that both benches pick the same code. The lowest code has the lowest Q, so its ring,
-* and what is left of the start-up, has died away by the main kick. The main kick comes 1.5 us
-* after the code change, whose own step rings at the new code, and lasts 300 ns, so that what is
-* left of both is small beside it.
+* A small kick at CODE 0 gives f0 there, from which the code nearest 1 MHz is set with the tune
+* bench's formula. The lowest code has the lowest Q, so its ring and what is left of the start-up
+* decay fastest. The main kick comes 1.5 us after the code change and lasts 300 ns, so that what
+* is left of both is small beside it.
 .param find=0.15 find_at=3.3u main=0.8 main_at=8u width=200n main_width=300n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
 + {find_at+width+5n} {incm} {main_at} {incm} {main_at+5n} {incm+main/2} {main_at+main_width} {incm+main/2}
