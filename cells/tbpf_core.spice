@@ -173,29 +173,46 @@ cwirego go vss 2f                                     $ estimated wire load
 cwirestop stop vss 2f                                 $ estimated wire load
 
 * STAGGERED START
-* Ring N is released on a rising edge of ring P's tap 1, about a quarter period after P, so the rings
+* Ring N is released on a rising edge of late, about a quarter period after ring P, so the rings
 * start near the stable 90 degree lead of P over N and the tank sees no large start-up current.
-* After TEST the release needs tap 1 high, then low, then the rising edge. Ring N is then stopped
-* for at least half a period, long enough to come to rest, and never restarts on a level.
-* While EN is low both arming latches are set, so after EN the first rising edge releases it.
+* After TEST falls the first latch is set only once armgo, go delayed by about 100 ns, is high,
+* and the release then needs late low and rising again, so ring N rests for over 100 ns and
+* comes to rest first. A latch cleared by TEST and set by tap 1 at the same time came up set
+* when TEST fell, and ring N restarted mid-cycle.
+* While EN is low arm and ready are set, so after EN the first rising edge of late releases it.
+xarmdelay go goslow vss rppd w=0.5u l=192u b=0      $ 100 kOhm
+xarmcap goslow vss cap_cmim w=25.8u l=25.8u         $ 1 pF, 100 ns
+xarmgob armgob goslow vdd vss tbpf_core_inverter
+xarmgo armgo armgob vdd vss tbpf_core_inverter
 xarm arm armb vdd vss tbpf_core_keeper
 xarmreset arm test vss vss sg13_lv_nmos w=0.6u l=0.3u
-xarmset armb tapp1 vss vss sg13_lv_nmos w=0.6u l=0.3u
+xarmset1 armb late armx vss sg13_lv_nmos w=0.6u l=0.3u
+xarmset2 armx armgo vss vss sg13_lv_nmos w=0.6u l=0.3u
 xarmrest armb enb vss vss sg13_lv_nmos w=0.6u l=0.3u
 xready ready readyb vdd vss tbpf_core_keeper
 xreadyreset ready test vss vss sg13_lv_nmos w=0.6u l=0.3u
 xreadyset1 readyb arm readyx vss sg13_lv_nmos w=0.6u l=0.3u
-xreadyset2 readyx bp1b vss vss sg13_lv_nmos w=0.6u l=0.3u
+xreadyset2 readyx lateb vss vss sg13_lv_nmos w=0.6u l=0.3u
 xreadyrest readyb enb vss vss sg13_lv_nmos w=0.6u l=0.3u
 xstart start startb vdd vss tbpf_core_keeper
 xstartreset start stop vss vss sg13_lv_nmos w=0.6u l=0.3u
-xstartset1 startb tapp1 startx vss sg13_lv_nmos w=0.6u l=0.3u
+xstartset1 startb late startx vss sg13_lv_nmos w=0.6u l=0.3u
 xstartset2 startx ready vss vss sg13_lv_nmos w=0.6u l=0.3u
+cwirearmgob armgob vss 1f                             $ estimated wire load
+cwirearmx armx vss 1f                                 $ estimated wire load
 cwirereadyx readyx vss 1f                             $ estimated wire load
 cwirestartx startx vss 1f                             $ estimated wire load
-* same gate load on ring N's tap 1
-xloadn1 vss tapn1 vss vss sg13_lv_nmos w=1.2u l=0.3u
-xloadn1b vss bn1b vss vss sg13_lv_nmos w=0.6u l=0.3u
+* DELAYED TAP 1
+* late is ring P's tap 1 about 3 ns later, through an inverter slowed by a MIM load.
+* Released on tap 1 itself, ring N settled 71 degrees behind P after TEST, with the rings
+* locked, and 80 and 75 degrees behind at tt and slow after EN, where the rings still run
+* slow. A fixed delay moves both toward 90 degrees, to 88 after TEST and 84 and 80 after EN.
+* Ring N's tap 1 sees the same gate load.
+xlatep1 tapp1 latep1 latep1b vdd vss tbpf_core_tap_buffer
+xlated latedb latep1 vdd vss tbpf_core_inverter
+xlatecap latedb vss cap_cmim w=12u l=12u             $ 220 fF
+xlatep latedb lateb late vdd vss tbpf_core_tap_buffer
+xlaten tapn1 vdd vss tbpf_core_tap_load
 
 * RING N ENABLE AND RUN
 * In test mode ring N runs on its own, so the counter sees both rings, while run keeps the G_M off.

@@ -48,7 +48,7 @@ of 974f2fa (trapezoidal rule; with gear in the CI run of d9fbdd6 they were 0.0, 
 and 2.0, 2.1 and 1.3 %).
 The project's rows pull_small and pull_step hold the two middle rows to 10 % at every corner.
 The first cut's core gave 141.6 % and 111.7 % at tt. The change at 1 mV is near the integration
-error of the bench (doc/failures.rst).
+error of the bench (Design failures).
 
 Replica range over the fine bias
 --------------------------------

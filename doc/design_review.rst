@@ -63,7 +63,7 @@ First review
      - pll at every corner prints lock_us, vb overshoot and vbs ripple: lock in 0.79, 0.98
        and 0.78 us at tt, slow and fast after the ring resize, vbs ripple 16 to 44 mVpp.
        pllstep gives K_B 9.1 to 14.3 MHz/V and a damping of 0.51 to 0.56. Met on the
-       schematic (budgets.rst).
+       schematic (Block measurements for the budgets).
    * - 8
      - Test mode loaded V_R through R_in, L from counts 23 % low.
      - blocks l_count
@@ -114,7 +114,7 @@ Second review
        by CODE bits 3 to 6 through transmission gates on the tank common mode, so it stays
        linear. compress reports the first 1 dB change in either direction.
      - compress at CODE 0 and 127, and tune for Q at both end codes. The branches are built;
-       their size is a first cut from ring-downs at tt (doc/failures.rst).
+       their size is a first cut from ring-downs at tt (Design failures).
 
 Review of the first transistor cut
 ----------------------------------
@@ -144,7 +144,7 @@ on the commits named, and from the CI run that the README cites.
        (at most 10 %): 0.7 and 0.5 % at tt, 16.1 and 1.8 % at slow, 0.8 and 0.6 % at fast (CI
        run of 171a20d, schematic). pull_step met; pull_small open at slow, where the figure is
        near the bench's integration error. The small-signal dead zone that the whole circuit
-       seemed to show was the integration error (doc/failures.rst, "The dead zone was the
+       seemed to show was the integration error (Design failures, "The dead zone was the
        integration error"): with ideal buffers between the tank and the control gates the
        ring-down did not change, and a reference run at reltol 3e-5 showed none.
    * - 11
@@ -194,7 +194,7 @@ on the commits named, and from the CI run that the README cites.
 
 Smaller findings of the same review:
 
-- Nodes with only gmin to a rail while EN is low now have a level in every block (doc/failures.rst,
+- Nodes with only gmin to a rail while EN is low now have a level in every block (Design failures,
   "Whole-circuit operating point with EN low").
 - The tank common mode no longer runs away after EN: the CMFB's trim settles onto its sinks' gate
   until run. tune prints cm_excursion_mv, held to 100 mV by the project's row cm_startup.

@@ -99,7 +99,7 @@ Fix: the pull-up is now about 25 uA a stage (source 2/0.5 um from a vbp diode na
 1/4 um), five to six times the largest pull-down total at every corner, so the falls set the
 frequency. The shares and tap loads were then centred again, as described in the next note.
 The replica now spans 11.5 to 23.4 MHz over vb from 0.15 to 0.85 VDD across the corners, and
-the PLL locks in 0.78 to 0.98 us (figures in budgets.rst).
+the PLL locks in 0.78 to 0.98 us (figures in "Block measurements for the budgets").
 
 K_VCO spread 2:1 over corners after the first resize
 ----------------------------------------------------
@@ -514,6 +514,76 @@ amplitude (about f0/K_VCO times the error in radians, 20 mV for 10 degrees at 1 
 mend to try is a release of ring N nearer 90 degrees, held there until the G_M's current has
 arrived. The same kind of error sets the swing after TEST falls (row test_exit): 20.5 mV at
 CODE 19 and 70.9 mV at CODE 127, where f0 is twice as high.
+
+Start-up ring from the release of ring N
+----------------------------------------
+Scratch runs of the whole circuit from EN at CODE 19 without kicks (decks built from the
+tune bench's netlist, schematic, trapezoidal rule at 0.25 ns; peak of the tank difference after
+run, averaged over a REF period) measured the start-up ring of 4114b31 at 12.4, 27.5 and 62 mV
+at tt, slow and fast, and 58 mV at tt with the mismatch of the supply bench's first sample.
+Three causes add up.
+
+- Ring N settles 75 to 81 degrees behind ring P at tt and slow, not at the G_M's balance near
+  87 to 90 degrees, and the G_M's current arrives 1 to 2 us after the release (its PMOS mirror
+  gate, about 5 pF, slews on the DAC's few uA). In that time a ring-to-ring offset moves the
+  phase freely, by tens of degrees under mismatch.
+- Released with the G_M's current already present, ring N swings by up to 40 degrees in its
+  first few hundred ns, because its own bias branches settle after it starts, which ring P's
+  did long before. The tank then rang at 26 to 35 mV.
+- Released before the PLL has locked, the phase depends on the ring frequency at that moment.
+  A release stage built from a ring stage with a third of a tap's load gave 87 degrees from EN
+  but 117 degrees on leaving test mode at tt.
+
+At ff and 125 C a fourth effect sets 34 mV across the tank before EN: with the rings at rest
+every G_M cell has xorb high and xor low, and the off cascodes on the tankn side leak 0.1 uA
+each through their on steering switch. A leak of 0.1 uA from tankn into vrt (at vss while EN is
+low) through the test switch adds 6 mV.
+
+Tried, not landed: the G_M and the CMFB came on with EN and not TEST, every cell steered half
+its tail to each side until run (xor and xorb both held high), a sense device on the tail gate
+gave gmready, and both signal rings rested until gmready and a 2 us timer, then started from
+rest, ring N on the next edge of ring P's tap 1 through one more buffer. The start-up ring fell
+to 9.8, 2.0 and 28.8 mV at tt, slow and fast (ring N 83, 89 and 74 degrees behind P), 9.4 mV
+after TEST at CODE 19 and 24 mV with the first mismatch sample, of which about 8 mV is the
+tank's own offset. But the gating in the detector's output stage slowed the edges that carry
+the signal, and Q at CODE 20 rose from 10.6 to 13.8 (a NAND of equal devices) or 12.0 (a wide
+footer), against the loss sized for the old delay. The tank common mode also dipped 45 to
+77 mV below its settled level when the G_M came on with both sides steered, and the release
+moved to 2.2 to 3.5 us, after the find kicks of the bandpass and supply benches. The next cut
+keeps the detector's output stage as it is, holds the G_M's cells off at their cascode gates
+until run while the rest of the DAC settles, and resizes the loss for any delay it adds.
+
+Landed: ring N is released from ring P's tap 1 delayed by about 3 ns (an inverter with 220 fF of
+MIM between two tap buffers). A fixed delay counts twice as many degrees with the rings locked
+at 16 MHz, after TEST, as after EN, where the rings still run slow, and both needed more: ring N
+now settles 88 degrees behind P after TEST and 84 and 80 degrees behind at tt and slow after
+EN. The same scratch runs give a start-up ring of 5.9 and 16.8 mV at tt and slow. At fast the
+ring stays near 62 mV, as it comes from the 31 mV that the leaks leave across the tank at EN.
+
+Leaving test mode mid-cycle
+---------------------------
+After TEST the release of ring N was meant to wait for tap 1 high, low and rising again, so
+that ring N came to rest first. The arming latch was cleared by TEST and set by tap 1 through
+separate pull-downs, and when TEST fell while tap 1 was high both sides of the latch had been
+pulled low, so it came up set at once. Ring N was released 47 ns after TEST fell, before it had
+come to rest, and restarted mid-cycle (scratch run of the testexit deck at tt, schematic).
+Fix: the arming latch is now set only once go, delayed by about 100 ns through an RC, is high,
+so ring N rests for over 100 ns after TEST falls and ring N is released 144 ns after it. A
+further keeper latch that waited for tap 1 low did the same, but with it the operating point of
+one or two slow mismatch samples of the supply bench failed. With the rest alone the testexit
+deck gave 29.8 and 70.7 mV at CODE 19 and 127, as ring N now settled 71 degrees behind P; with
+tap 1 delayed (see "Start-up ring from the release of ring N") it gave 8.4 and 11.8 mV (scratch
+runs of the testexit deck at tt, schematic), and ring N settles 84 to 91 degrees behind P.
+
+Operating point of slow mismatch samples
+----------------------------------------
+Small changes of the core's release logic made the operating point fail for one or two of the
+three slow mismatch samples of the supply bench ("Transient op failed, timestep too small"),
+each time on another sample: gmin and source stepping ended on a singular matrix at the
+internal node of a ring's bias-branch resistor, which reaches DC only through that resistor.
+Either half of the change alone converged on the failing sample, and solver options (itl1,
+gminsteps, srcsteps) did not help. Fix: the sign-off options put 1 TOhm from every node to ground (rshunt), which
+converged the failing sample and moves no node by more than a pA a volt.
 
 Supply bench reads its own ringing
 ----------------------------------

@@ -179,8 +179,9 @@ def fit_band(t, v, high, low, min_cycles=MIN_CYCLES):
 
         start = max(t[0], crossing(high))
         stop = min(t[-1], crossing(low))
-        # A little over min_cycles, so that rounding cannot leave the refit short.
-        wanted = 1.02 * min_cycles / ring.f0
+        # A tenth over min_cycles, so that the refit's first guess of the frequency, which can
+        # sit a few per cent below the fit's, does not leave it short.
+        wanted = 1.1 * min_cycles / ring.f0
         shortfall = wanted - (stop - start)
         if shortfall > 0:
             stop = min(t[-1], stop + shortfall)

@@ -99,7 +99,7 @@ def test_band_fit_takes_q_of_its_band():
 def test_band_fit_widens_a_short_band():
     t, v = ringdown(0.7e6, 4.0, 60e-3, duration=20e-6, ripple=0.0)
     fit = fit_band(t, v, 40e-3, 30e-3, min_cycles=4)
-    assert fit.cycles == pytest.approx(4.08, rel=0.01)
+    assert fit.cycles == pytest.approx(4.4, rel=0.01)
     assert fit.ring.q == pytest.approx(4.0, rel=0.01)
 
 

@@ -79,10 +79,10 @@ The bandpass bench found Q 11.4 at tt (CODE 19, passband gain -3.3 dB) against 1
 The psr figures are the supply bench's floor: with the ripple kept from every block the deck still gave 7.4 dB at tt
 (design failures, "Supply bench reads its own ringing").
 
-Crossed corners (doc/corners.rst, `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
+Crossed corners (the document "Crossed corners", `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
 ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signoff/pending.
 
-Block figures (schematic, `signoff sim` of the block benches, doc/budgets.rst): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
+Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
 slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBIAS/34 at CODE 0, 19 and 127.
 
 ### CPU time
@@ -123,7 +123,7 @@ CPU-minutes, with compress at 856 to 907 CPU-s a corner, at or just over the 15 
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
 | CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x IBIAS/34 |
-| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N restarts a quarter period after ring P |
+| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for at least one and a half periods and restarts about a quarter period after ring P |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
 | CNT_P[11:0], CNT_N[11:0] | output | rising edges of the five taps of ring P and of ring N in the window |
@@ -136,9 +136,9 @@ is logic and is simulated through ngspice's d_cosim.
 
 `make sim` runs the main bench (bandpass) at the typical corner and prints its figures. `make test` runs the
 unit tests and then `signoff run` on each configuration in signoff/. `make blocks` runs the block benches of
-doc/budgets.rst at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
+"Block measurements for the budgets" at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
 because one run takes 42 us of the whole circuit with the counter in d_cosim. `make crossed` runs each block's
-shortest bench at the five crossed corners of doc/corners.rst, also outside CI.
+shortest bench at the five crossed corners of "Crossed corners", also outside CI.
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machines here) and
 ngspice 45, Icarus Verilog, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages into
