@@ -8,7 +8,7 @@ tbpf bandpass selectivity at the code nearest 1 MHz
 * bench's formula. The lowest code has the lowest Q, so its ring and what is left of the start-up
 * decay fastest. The main kick comes 1.5 us after the code change and lasts 300 ns, so that what
 * is left of both is small beside it.
-.param find=0.05 find_at=3.3u main=0.8 main_at=8u width=200n main_width=300n
+.param find=0.15 find_at=3.3u main=0.8 main_at=8u width=200n main_width=300n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
 + {find_at+width+5n} {incm} {main_at} {incm} {main_at+5n} {incm+main/2} {main_at+main_width} {incm+main/2}
 + {main_at+main_width+5n} {incm})

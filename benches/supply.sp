@@ -4,10 +4,9 @@ tbpf supply rejection at the code nearest 1 MHz, under mismatch
 .param code=19 incm=0.6
 
 * INPUT
-* A small kick at CODE 19 gives f0 there, from which the code nearest 1 MHz is set. It is kept
-* small, as its ring is still there when the supply's tone is measured. The main kick comes
-* after the supply ripple and gives the passband gain.
-.param find=0.05 find_at=3.8u main=0.8 main_at=11u width=200n
+* A small kick at CODE 19 gives f0 there, from which the code nearest 1 MHz is set. The main
+* kick comes after the supply ripple and gives the passband gain.
+.param find=0.15 find_at=3.8u main=0.8 main_at=11u width=200n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
 + {find_at+width+5n} {incm} {main_at} {incm} {main_at+5n} {incm+main/2} {main_at+width} {incm+main/2}
 + {main_at+width+5n} {incm})

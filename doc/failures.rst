@@ -575,6 +575,17 @@ deck gave 29.8 and 70.7 mV at CODE 19 and 127, as ring N now settled 71 degrees 
 tap 1 delayed (see "Start-up ring from the release of ring N") it gave 8.4 and 11.8 mV (scratch
 runs of the testexit deck at tt, schematic), and ring N settles 84 to 91 degrees behind P.
 
+Find kicks of 0.05 V chose the wrong code
+-----------------------------------------
+With the find kicks of the bandpass and supply benches cut from 0.15 to 0.05 V, so that less of
+their ring was left at the main kick and in the supply's tone, the bandpass bench read f0 at
+CODE 0 as 0.681 MHz at tt, where the tune bench read 0.635 MHz, and set CODE 16 (f0 0.93 MHz)
+instead of about 20; one supply sample at fast set CODE 15 (f0 0.92 MHz). What is left of the
+start-up ring is of the same size as a small kick's ring and shifts their zero crossings (CI
+run of 5c06bfe, schematic). The leftover before the bandpass main kick at slow fell only from
+6.9 to 6.4 mV, and the psr figures stayed at the bench's floor. Fix: both find kicks are back at
+0.15 V.
+
 Operating point of slow mismatch samples
 ----------------------------------------
 Small changes of the core's release logic made the operating point fail for one or two of the

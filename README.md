@@ -9,12 +9,12 @@ reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and 
 
 This is the first transistor cut with the repairs of its design review. Nothing is drawn yet, and every figure
 below is from the schematic. The tank tunes and rings down at every corner: the tuning range, Q at 1 MHz
-(13.7, 11.3 and 10.9 at tt, slow and fast), the highest Q, lock, start-up, CMFB and power rows are met. The
-small-signal dead zone of the last cut was the solver's integration error, not the circuit's (design failures,
-"The dead zone was the integration error"). Open: supply rejection, whose bench reads its own ringing; the
-compression point, whose bench does not yet trust its small-signal reference; the bandpass row at slow; the
-test-mode exit; the pull at 1 mV at slow; three items of the crossed corners; and the unbuilt model, logic, flow
-and layout.
+(11.1, 10.9 and 9.5 at tt, slow and fast), the highest Q, lock, start-up, CMFB and power rows are met, and so is
+the swing after leaving test mode, now that ring N rests before its release and is released from a delayed tap of
+ring P (design failures, "Leaving test mode mid-cycle"). Open: supply rejection, whose bench reads its own
+ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
+slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; three items of the
+crossed corners; and the unbuilt model, logic, flow and layout.
 signoff/pending lists every open item.
 
 ## Block diagram
@@ -39,25 +39,25 @@ signoff/pending lists every open item.
 
 ## Results
 
-All figures are from the schematic, in one `.ci/run` on a clean clone of commit 171a20d (`signoff run
-signoff/tbpf.toml`, 2026-12-20, trapezoidal rule, whole-circuit decks at 0.25 ns steps), which ended SIGNOFF OPEN.
+All figures are from the schematic, in one `.ci/run` on a clean clone of commit 5c06bfe (`signoff run
+signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns steps), which ended SIGNOFF OPEN.
 "n.m." means that the bench ran but printed no figure for the row, with the reason on signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| f0_low (MHz) | at most 0.8 | 0.637 | 0.565 | 0.616 | met |
-| f0_high (MHz) | at least 1.6 | 2.016 | 1.777 | 2.031 | met |
-| q_1mhz_typ | at least 10 | 13.7 | | | met |
-| q_1mhz | at least 5 | 13.7 (CODE 21) | 11.3 (CODE 30) | 10.9 (CODE 22) | met |
-| q_max | at most 30, no oscillation | 17.9 | 17.0 | 13.1 | met |
-| startup (us) | at most 20 | 2.77 | 2.98 | 1.98 | met |
-| lock (us) | at most 10 | 1.48 | 1.86 | 1.22 | met |
+| f0_low (MHz) | at most 0.8 | 0.635 | 0.560 | 0.624 | met |
+| f0_high (MHz) | at least 1.6 | 2.023 | 1.782 | 2.034 | met |
+| q_1mhz_typ | at least 10 | 11.1 | | | met |
+| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | met |
+| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | met |
+| startup (us) | at most 20 | 2.76 | 2.98 | 1.99 | met |
+| lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | met |
 | cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | met |
-| power (uW) | at most 400 | 302.3 | | | met |
-| bandpass_typ (dB) | at least 20 | 25.3 | | | met |
-| bandpass (dB) | at least 15 | 25.3 | n.m. | 21.1 | open |
+| power (uW) | at most 400 | 308.7 | | | met |
+| bandpass_typ (dB) | at least 20 | 24.2 | | | met |
+| bandpass (dB) | at least 15 | 24.2 | n.m. | 20.2 | open |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | open |
-| psr (dB), 3 samples a corner | at least 20 | 7.4, 4.1, 2.5 | 10.2, 2.6, 11.7 | 22.0, 10.0, 9.7 | open (bench floor) |
+| psr (dB), 3 samples a corner | at least 20 | 12.9, 16.9, 6.0 | 4.7, 17.6, 23.0 | 1.8, 10.0, 24.0 | open (bench floor) |
 | l_count | at most 10 % | testmode outside CI | | | open |
 | model_f0, settle, counter and flow rows | | not built yet | | | open |
 
@@ -65,19 +65,19 @@ The project's own rows from the design review of the first cut:
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| pull_small (%) | at most 10 | 0.7 | 16.1 | 0.8 | open |
-| pull_step (%) | at most 10 | 0.5 | 1.8 | 0.6 | met |
+| pull_small (%) | at most 10 | 2.3 | 15.8 | 0.3 | open |
+| pull_step (%) | at most 10 | 0.5 | 1.3 | 0.5 | met |
 | tail_unit (%) | at most 3 | 1.11 | 2.93 | 0.28 | met |
-| cm_startup (mV) | at most 100 | 0.30 | 0.21 | 4.23 | met |
+| cm_startup (mV) | at most 100 | 0.30 | 0.21 | 3.67 | met |
 | cmfb_static (mV) | at most 5 | 0.30 | 0.69 | 0.30 | met |
-| test_exit (mV) | at most 50 | 70.9 | | | open |
+| test_exit (mV) | at most 50 | 12.7 (7.5 at CODE 19) | | | met |
 
 The planted PLL filter fault is caught by the row lock in the same run. Every Q is fitted over the same band of tank
 swing, 40 to 20 mV. A single fit scatters by about 10 % between runs that differ only in the kick's timing, and the
-sign-off integration reads Q 10 to 35 % above a reference run at five times the CPU (q_accuracy on signoff/pending).
-The bandpass bench found Q 11.4 at tt (CODE 19, passband gain -3.3 dB) against 13.7 in the tune bench (CODE 21).
-The psr figures are the supply bench's floor: with the ripple kept from every block the deck still gave 7.4 dB at tt
-(design failures, "Supply bench reads its own ringing").
+sign-off integration reads Q 10 to 35 % above a reference run at five times the CPU (q_accuracy on signoff/pending):
+Q at 1 MHz read 13.7 at tt in the CI run of 171a20d with the same steady-state circuit. The psr figures are the
+supply bench's floor: with the ripple kept from every block the deck still gave 7.4 dB at tt (design failures,
+"Supply bench reads its own ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
 ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signoff/pending.
@@ -87,30 +87,29 @@ slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBI
 
 ### CPU time
 
-ngspice analysis time of each run in a second `.ci/run` on a clean clone, of commit 974f2fa (later than 171a20d by
-documents and the crossed-corner files only), on eight cores with nothing else running; it gave the same figures
-as the run above. The whole `signoff run` took 33 minutes. Its simulations took 208 CPU-minutes (200 for the rows,
-8 for the planted fault) and 348 us of whole-circuit time. The plan allows 25 CPU-s per simulated microsecond for the
-whole circuit at tt, 400 us of whole-circuit time including 60 us kept for the model, 180 CPU-minutes in all and 15
+ngspice analysis time of each run in the `.ci/run` of 5c06bfe above, on a clean clone on eight cores with nothing
+else running. The whole `.ci/run` took 24 minutes. Its simulations took 161 CPU-minutes (155 for the rows, 6 for the
+planted fault) and 347 us of whole-circuit time. The plan allows 25 CPU-s per simulated microsecond for the whole
+circuit at tt, 400 us of whole-circuit time including 60 us kept for the model, 180 CPU-minutes in all and 15
 minutes for any one run.
 
 | Bench | Simulated us | tt CPU s | slow CPU s | fast CPU s | CPU s/us |
 | --- | --- | --- | --- | --- | --- |
-| tune (whole circuit) | 20.2 | 523 | 547 | 514 | 25 to 27 |
-| bandpass | 14 | 427 | 454 | 420 | 30 to 32 |
-| supply, per sample | 15.5 | 405 to 430 | 452 to 466 | 444 to 479 | 26 to 31 |
-| compress | 30.8 | 855 | 848 | 815 | 26 to 28 |
-| testexit | 13.5 | 461 | | | 34 |
-| pull (core, loop, bias; 0.2 ns steps) | 24 | 556 | 560 | 539 | 22 to 23 |
-| pll (core, loop, bias; 0.5 ns steps) | 12 | 160 | 150 | 162 | 13 to 14 |
-| pll with the planted fault | 12 | 190 | 148 | 155 | 12 to 16 |
+| tune (whole circuit) | 20.2 | 451 | 469 | 441 | 22 to 23 |
+| bandpass | 14 | 311 | 310 | 299 | 21 to 22 |
+| supply, per sample | 15.5 | 357 to 366 | 346 to 352 | 333 to 336 | 21 to 24 |
+| compress | 30.8 | 703 | 711 | 670 | 22 to 23 |
+| testexit | 12.5 | 270 | | | 22 |
+| pull (core, loop, bias; 0.2 ns steps) | 24 | 403 | 408 | 392 | 16 to 17 |
+| pll (core, loop, bias; 0.5 ns steps) | 12 | 119 | 121 | 112 | 9 to 10 |
+| pll with the planted fault | 12 | 122 | 119 | 119 | 10 |
 
-Totals: tune 1584, bandpass 1302, supply 4028, compress 2518, testexit 461, pull 1654, pll 472, fault 493 CPU-s
-(cmfb and tail, which print no analysis time, take a few seconds). The whole-circuit decks now run the trapezoidal
-rule at 0.25 ns steps, for accuracy (design failures, "The dead zone was the integration error"), and the budget is
-missed by 16 % in CPU-minutes, by 2 % in whole-circuit time and by 1 to 9 CPU-s/us (cpu_budget on signoff/pending).
-testmode runs outside CI. A third clean-clone run, of 873fc6a, gave the same figures in 30 minutes and 205
-CPU-minutes, with compress at 856 to 907 CPU-s a corner, at or just over the 15 minutes allowed for one run.
+Totals: tune 1361, bandpass 919, supply 3133, compress 2084, testexit 270, pull 1203, pll 352, fault 360 CPU-s
+(cmfb and tail, which print no analysis time, take a few seconds). In this run the CPU-minutes, the CPU-s/us at tt
+and the longest run (compress at slow, 711 CPU-s) are within the plan, and the whole-circuit time, 407 us with the
+model's 60, is 2 % over it (cpu_budget on signoff/pending). The circuit in the benches changed little from 171a20d,
+whose clean-clone CI runs took 205 to 208 CPU-minutes with compress at 815 to 907 CPU-s a corner, so the same run
+moves by about a fifth with the machine's load. testmode runs outside CI.
 
 ## Ports
 
@@ -123,7 +122,7 @@ CPU-minutes, with compress at 856 to 907 CPU-s a corner, at or just over the 15 
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
 | CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x IBIAS/34 |
-| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for at least one and a half periods and restarts about a quarter period after ring P |
+| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for over 100 ns and restarts about a quarter period after ring P |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
 | CNT_P[11:0], CNT_N[11:0] | output | rising edges of the five taps of ring P and of ring N in the window |
