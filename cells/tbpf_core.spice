@@ -176,9 +176,9 @@ cwirestop stop vss 2f                                 $ estimated wire load
 * Ring N is released on a rising edge of late, about a quarter period after ring P, so the rings
 * start near the stable 90 degree lead of P over N and the tank sees no large start-up current.
 * After TEST falls the first latch is set only once armgo, go delayed by about 100 ns, is high,
-* and the release then needs late low and rising again, so ring N rests for over 100 ns and
-* comes to rest first. A latch cleared by TEST and set by tap 1 at the same time came up set
-* when TEST fell, and ring N restarted mid-cycle.
+* and the release then needs late low and rising again, so ring N is held for over 100 ns and
+* comes to rest. A latch cleared by TEST and set by tap 1 at the same time came up set when
+* TEST fell, and ring N restarted mid-cycle.
 * While EN is low arm and ready are set, so after EN the first rising edge of late releases it.
 xarmdelay go goslow vss rppd w=0.5u l=192u b=0      $ 100 kOhm
 xarmcap goslow vss cap_cmim w=25.8u l=25.8u         $ 1 pF, 100 ns
@@ -206,7 +206,7 @@ cwirestartx startx vss 1f                             $ estimated wire load
 * late is ring P's tap 1 about 3 ns later, through an inverter slowed by a MIM load.
 * Released on tap 1 itself, ring N settled 71 degrees behind P after TEST, with the rings
 * locked, and 80 and 75 degrees behind at tt and slow after EN, where the rings still run
-* slow. A fixed delay moves both toward 90 degrees, to 88 after TEST and 84 and 80 after EN.
+* slow. A fixed delay moves both toward 90 degrees: 84 to 91 after TEST, 84 and 80 after EN.
 * Ring N's tap 1 sees the same gate load.
 xlatep1 tapp1 latep1 latep1b vdd vss tbpf_core_tap_buffer
 xlated latedb latep1 vdd vss tbpf_core_inverter

@@ -166,9 +166,10 @@ on the commits named, and from the CI run that the README cites.
        corner, and a fixed 3.2 uS branch now sets it, beside 0.046 uS a unit on CODE bits 3
        to 6. The growth check averages over a ring period and ignores a swing below the ripple.
        Every ring-down is fitted over one band of swing, 40 to 20 mV.
-     - tune at every corner: Q at the 1 MHz code 13.7, 11.3 and 10.9 at tt, slow and fast;
-       q_max 17.9, 17.0 and 13.1 (CI run of 171a20d, trapezoidal rule at 0.25 ns, bits 5 and
-       6 at 0.068 uS a unit). Met. One fit scatters by about 10 %, and the sign-off
+     - tune at every corner: Q at the 1 MHz code 11.1, 10.9 and 9.5 at tt, slow and fast;
+       q_max 15.8, 14.9 and 11.2 (CI run of 56addda, trapezoidal rule at 0.25 ns, bits 5 and
+       6 at 0.068 uS a unit; 13.7, 11.3 and 10.9 and 17.9, 17.0 and 13.1 in the CI run of
+       171a20d with the same steady-state circuit). Met. One fit scatters by about 10 %, and the sign-off
        integration reads Q 10 to 35 % above a reference at five times the CPU (q_accuracy).
        The loop_delay bench runs but gives no usable delay yet.
    * - 13
@@ -176,10 +177,11 @@ on the commits named, and from the CI run that the README cites.
        0.56 V.
      - costs start-up
      - TEST clears the start latch, ring N keeps running in test mode, and when TEST falls ring
-       N stops and is released on a rising edge of ring P's tap 1 after a full low phase. The
-       CMFB and the G_M take run as their enable.
-     - testexit at tt with the project's row test_exit (at most 50 mV): 70.9 mV (CI run of
-       171a20d), against 97 mV before the repair. Open.
+       N stops, rests for over 100 ns and is released on a rising edge of ring P's tap 1,
+       delayed by about 3 ns so that ring N settles 84 to 91 degrees behind P. The CMFB and
+       the G_M take run as their enable.
+     - testexit at tt with the project's row test_exit (at most 50 mV): 12.7 mV at CODE 127
+       and 7.5 mV at CODE 19 (CI run of 56addda), against 70.9 mV before. Met.
    * - 14
      - One CI run took 250 to 434 CPU-minutes, and the whole circuit ran at 37 to 52 CPU-s/us.
      - blocks CI
@@ -187,10 +189,11 @@ on the commits named, and from the CI run that the README cites.
        fits, benches of 12 to 30.8 us. trtol 14 cut 27 % of the time points but erred by a
        large part of the signal; the trapezoidal rule at 0.25 ns is far more accurate than gear
        at 0.5 ns and costs about 14 % more.
-     - The README's CPU table from the CI run of 974f2fa: 33 minutes on eight cores, 208
-       CPU-minutes, 348 us of whole-circuit time, 25 to 34 CPU-s/us. Open (cpu_budget): the
-       accurate integration costs about 14 % more than the old settings, and the budget is
-       missed by 16 % in CPU-minutes and 2 % in whole-circuit time.
+     - The README's CPU table from the CI run of 56addda: 28 minutes on eight cores, 180
+       CPU-minutes, 347 us of whole-circuit time, 21 to 30 CPU-s/us at tt. Open (cpu_budget):
+       the whole-circuit time is 407 us with the model's 60 against 400, bandpass and
+       testexit ran over 25 CPU-s/us, and the same circuit took 161 to 208 CPU-minutes in
+       different runs.
 
 Smaller findings of the same review:
 

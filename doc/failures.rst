@@ -556,7 +556,7 @@ until run while the rest of the DAC settles, and resizes the loss for any delay 
 Landed: ring N is released from ring P's tap 1 delayed by about 3 ns (an inverter with 220 fF of
 MIM between two tap buffers). A fixed delay counts twice as many degrees with the rings locked
 at 16 MHz, after TEST, as after EN, where the rings still run slow, and both needed more: ring N
-now settles 88 degrees behind P after TEST and 84 and 80 degrees behind at tt and slow after
+now settles 84 to 91 degrees behind P after TEST and 84 and 80 degrees behind at tt and slow after
 EN. The same scratch runs give a start-up ring of 5.9 and 16.8 mV at tt and slow. At fast the
 ring stays near 62 mV, as it comes from the 31 mV that the leaks leave across the tank at EN.
 
@@ -573,7 +573,8 @@ further keeper latch that waited for tap 1 low did the same, but with it the ope
 one or two slow mismatch samples of the supply bench failed. With the rest alone the testexit
 deck gave 29.8 and 70.7 mV at CODE 19 and 127, as ring N now settled 71 degrees behind P; with
 tap 1 delayed (see "Start-up ring from the release of ring N") it gave 8.4 and 11.8 mV (scratch
-runs of the testexit deck at tt, schematic), and ring N settles 84 to 91 degrees behind P.
+runs of the testexit deck at tt, schematic; 7.5 and 12.7 mV in the CI run of 56addda), and ring N
+settles 84 to 91 degrees behind P.
 
 Find kicks of 0.05 V chose the wrong code
 -----------------------------------------

@@ -39,7 +39,7 @@ signoff/pending lists every open item.
 
 ## Results
 
-All figures are from the schematic, in one `.ci/run` on a clean clone of commit 5c06bfe (`signoff run
+All figures are from the schematic, in one `.ci/run` on a clean clone of commit 56addda (`signoff run
 signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns steps), which ended SIGNOFF OPEN.
 "n.m." means that the bench ran but printed no figure for the row, with the reason on signoff/pending.
 
@@ -54,10 +54,10 @@ signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns
 | lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | met |
 | cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | met |
 | power (uW) | at most 400 | 308.7 | | | met |
-| bandpass_typ (dB) | at least 20 | 24.2 | | | met |
-| bandpass (dB) | at least 15 | 24.2 | n.m. | 20.2 | open |
+| bandpass_typ (dB) | at least 20 | 26.0 | | | met |
+| bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | open |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | open |
-| psr (dB), 3 samples a corner | at least 20 | 12.9, 16.9, 6.0 | 4.7, 17.6, 23.0 | 1.8, 10.0, 24.0 | open (bench floor) |
+| psr (dB), 3 samples a corner | at least 20 | 6.6, 7.9, 13.7 | 5.5, 30.4, 4.8 | 3.4, 14.4, 6.8 | open (bench floor) |
 | l_count | at most 10 % | testmode outside CI | | | open |
 | model_f0, settle, counter and flow rows | | not built yet | | | open |
 
@@ -75,7 +75,8 @@ The project's own rows from the design review of the first cut:
 The planted PLL filter fault is caught by the row lock in the same run. Every Q is fitted over the same band of tank
 swing, 40 to 20 mV. A single fit scatters by about 10 % between runs that differ only in the kick's timing, and the
 sign-off integration reads Q 10 to 35 % above a reference run at five times the CPU (q_accuracy on signoff/pending):
-Q at 1 MHz read 13.7 at tt in the CI run of 171a20d with the same steady-state circuit. The psr figures are the
+Q at 1 MHz read 13.7 at tt in the CI run of 171a20d with the same steady-state circuit, and the bandpass bench found
+Q 14.7 at CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the
 supply bench's floor: with the ripple kept from every block the deck still gave 7.4 dB at tt (design failures,
 "Supply bench reads its own ringing").
 
@@ -87,29 +88,30 @@ slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBI
 
 ### CPU time
 
-ngspice analysis time of each run in the `.ci/run` of 5c06bfe above, on a clean clone on eight cores with nothing
-else running. The whole `.ci/run` took 24 minutes. Its simulations took 161 CPU-minutes (155 for the rows, 6 for the
+ngspice analysis time of each run in the `.ci/run` of 56addda above, on a clean clone on eight cores with nothing
+else running. The whole `.ci/run` took 28 minutes. Its simulations took 180 CPU-minutes (169 for the rows, 11 for the
 planted fault) and 347 us of whole-circuit time. The plan allows 25 CPU-s per simulated microsecond for the whole
 circuit at tt, 400 us of whole-circuit time including 60 us kept for the model, 180 CPU-minutes in all and 15
 minutes for any one run.
 
 | Bench | Simulated us | tt CPU s | slow CPU s | fast CPU s | CPU s/us |
 | --- | --- | --- | --- | --- | --- |
-| tune (whole circuit) | 20.2 | 451 | 469 | 441 | 22 to 23 |
-| bandpass | 14 | 311 | 310 | 299 | 21 to 22 |
-| supply, per sample | 15.5 | 357 to 366 | 346 to 352 | 333 to 336 | 21 to 24 |
-| compress | 30.8 | 703 | 711 | 670 | 22 to 23 |
-| testexit | 12.5 | 270 | | | 22 |
-| pull (core, loop, bias; 0.2 ns steps) | 24 | 403 | 408 | 392 | 16 to 17 |
-| pll (core, loop, bias; 0.5 ns steps) | 12 | 119 | 121 | 112 | 9 to 10 |
-| pll with the planted fault | 12 | 122 | 119 | 119 | 10 |
+| tune (whole circuit) | 20.2 | 425 | 451 | 440 | 21 to 22 |
+| bandpass | 14 | 374 | 384 | 388 | 27 to 28 |
+| supply, per sample | 15.5 | 363 to 380 | 370 to 375 | 340 to 359 | 22 to 25 |
+| compress | 30.8 | 685 | 714 | 707 | 22 to 23 |
+| testexit | 12.5 | 376 | | | 30 |
+| pull (core, loop, bias; 0.2 ns steps) | 24 | 488 | 516 | 510 | 20 to 22 |
+| pll (core, loop, bias; 0.5 ns steps) | 12 | 122 | 134 | 135 | 10 to 11 |
+| pll with the planted fault | 12 | 222 | 213 | 230 | 18 to 19 |
 
-Totals: tune 1361, bandpass 919, supply 3133, compress 2084, testexit 270, pull 1203, pll 352, fault 360 CPU-s
-(cmfb and tail, which print no analysis time, take a few seconds). In this run the CPU-minutes, the CPU-s/us at tt
-and the longest run (compress at slow, 711 CPU-s) are within the plan, and the whole-circuit time, 407 us with the
-model's 60, is 2 % over it (cpu_budget on signoff/pending). The circuit in the benches changed little from 171a20d,
-whose clean-clone CI runs took 205 to 208 CPU-minutes with compress at 815 to 907 CPU-s a corner, so the same run
-moves by about a fifth with the machine's load. testmode runs outside CI.
+Totals: tune 1316, bandpass 1146, supply 3277, compress 2106, testexit 376, pull 1514, pll 391, fault 665 CPU-s
+(cmfb and tail, which print no analysis time, take a few seconds). The longest run (compress at slow, 714 CPU-s)
+is within the plan and the CPU-minutes are at its limit, while bandpass and testexit ran at 27 to 30 CPU-s/us at
+tt and the whole-circuit time, 407 us with the model's 60, is 2 % over (cpu_budget on signoff/pending). The same
+commit's predecessor 5c06bfe, with the same circuit, took 161 CPU-minutes in its CI run an hour earlier, with
+bandpass at 311 and testexit at 270 CPU-s, so one run moves by about a tenth to a fifth with the machine's load.
+testmode runs outside CI.
 
 ## Ports
 
