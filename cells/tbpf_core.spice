@@ -180,8 +180,7 @@ cwirestop stop vss 2f                                 $ estimated wire load
 * comes to rest. A latch cleared by TEST and set by tap 1 at the same time came up set when
 * TEST fell, and ring N restarted mid-cycle.
 * While EN is low arm and ready are set, so after EN the first rising edge of late releases it.
-xarmdelay go goslow vss rppd w=0.5u l=192u b=0      $ 100 kOhm
-xarmcap goslow vss cap_cmim w=25.8u l=25.8u         $ 1 pF, 100 ns
+xarmdelay go goslow vss vss tbpf_core_branch         $ 100 kOhm and 1 pF, 100 ns
 xarmgob armgob goslow vdd vss tbpf_core_inverter
 xarmgo armgo armgob vdd vss tbpf_core_inverter
 xarm arm armb vdd vss tbpf_core_keeper
