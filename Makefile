@@ -5,6 +5,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 include mk/counter.mk
 include mk/blocks.mk
+include mk/model.mk
 
 .PHONY: all sim test pytest signoff clean
 
