@@ -6,6 +6,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 include mk/counter.mk
 include mk/blocks.mk
 include mk/model.mk
+include mk/logic.mk
 
 .PHONY: all sim test pytest signoff clean
 
