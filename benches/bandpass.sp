@@ -38,6 +38,6 @@ alter vcode dc = $&newcode
 resume
 
 wrdata bandpass.txt v(srcp) v(srcn) v(outp) v(outn) v(codeval)
-rusage time
+rusage all
 .endc
 .end

@@ -132,6 +132,6 @@ resume
 
 let tone = f0low*(time lt 20.8u) + f0high*(time ge 20.8u)
 wrdata compress.txt v(srcp) v(srcn) v(outp) v(outn) tone
-rusage time
+rusage all
 .endc
 .end

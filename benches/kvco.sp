@@ -55,6 +55,6 @@ let f_ring_n_mhz = 20/period_n/1e6
 let f_replica_mhz = 20/period_r/1e6
 let kvco_mhz_per_v = (f_high_mhz - f_low_mhz)/0.04
 print f_high_mhz f_low_mhz f_ring_n_mhz f_replica_mhz kvco_mhz_per_v
-rusage time
+rusage all
 .endc
 .end

@@ -48,6 +48,6 @@ set wr_vecnames
 save v(xcore.br0) v(vb)
 tran 0.5n 4.5u 0 0.5n
 wrdata pllstep.txt v(xcore.br0) v(vb)
-rusage time
+rusage all
 .endc
 .end

@@ -51,6 +51,6 @@ let replica_high_mhz = 10/period_high/1e6
 let ring_p_low_mhz = 10/period_ring_low/1e6
 let ring_p_high_mhz = 10/period_ring_high/1e6
 print replica_low_mhz replica_high_mhz ring_p_low_mhz ring_p_high_mhz
-rusage time
+rusage all
 .endc
 .end

@@ -43,6 +43,6 @@ alter @vripple[pulse] = [ 0 0 0 50n 50n 450n 1u ]
 resume
 
 wrdata supply.txt v(srcp) v(srcn) v(outp) v(outn) v(vdd) v(codeval)
-rusage time
+rusage all
 .endc
 .end

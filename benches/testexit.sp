@@ -25,6 +25,6 @@ alter vcode dc = 127
 resume
 
 wrdata testexit.txt v(outp) v(outn) v(test) v(codeval)
-rusage time
+rusage all
 .endc
 .end

@@ -176,6 +176,6 @@ repeat 12
 end
 wrdata testmode.txt v(outp) v(outn) i(vdrivep) i(vdriven) v(connect) v(tapp0) v(tapn0) v(test)
 + v(start) v(done) count_p count_n v(xdut.vr) v(xdut.xor0)
-rusage time
+rusage all
 .endc
 .end

@@ -40,6 +40,6 @@ alter vcode dc = 127
 resume
 
 wrdata tune.txt v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.br0) v(tapp0) v(tapn0) i(vdd) v(codeval)
-rusage time
+rusage all
 .endc
 .end
