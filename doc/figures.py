@@ -18,6 +18,7 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 REF_PERIOD = 62.5e-9
 BANDPASS_MAIN_AT = 8e-6
 BANDPASS_SETTLE = 0.5e-6
+BANDPASS_LEFTOVER = 0.1
 TUNE_MID_CODE = 1
 FIGURES = Path(__file__).resolve().parent / "figures"
 USAGE = """usage: python3 doc/figures.py RUN MODEL
@@ -116,6 +117,9 @@ def bandpass(run):
         t = record["time"]
         response = kick_transfer(t, record["v(srcp)"] - record["v(srcn)"], record["v(outp)"] - record["v(outn)"],
                                  BANDPASS_MAIN_AT, BANDPASS_SETTLE, freqs)
+        # As in the bandpass bench, a corner whose earlier ringing is large beside the kick is left out.
+        if response.leftover > BANDPASS_LEFTOVER * response.ring.amplitude:
+            continue
         gain_db = 20 * np.log10(np.abs(response.gains))
         axes.semilogx(freqs / 1e6, gain_db, color=COLOURS[corner],
                       label=f"{corner}, CODE {record['v(codeval)'][-1]:.0f}")
