@@ -171,9 +171,13 @@ def main():
         if attempt == 0:
             q_no_delay = trial.q
         tau += (1 / trial.q - 1 / transistor.q) / (2 * math.pi * trial.f0)
-    if tau < 0:
-        fail(f"the transistors lose more than the model's passive tank (Q {transistor.q:.2f} "
-             f"against {q_no_delay:.2f}), which no loop delay can give")
+        # A tank that loses more than the passive model has no delay to give. The model then runs
+        # without one, so its Q is the higher and its settling the longer, and f0 is still compared.
+        if tau < 0:
+            print(f"note: the transistors lose more than the model's passive tank (Q {transistor.q:.2f} "
+                  f"against {q_no_delay:.2f}), so the model runs without loop delay", file=sys.stderr)
+            tau = 0.0
+            break
     parameters["TAU_LOOP_S"] = tau
     write_parameters(parameters)
 

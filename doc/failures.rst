@@ -612,3 +612,15 @@ the circuit's supply rejection.
 
 Not fixed yet: the leak must be read against a ripple-free twin of the same run, or with the
 ringing gone. psr stays on the pending list with this reason.
+
+Model bench stopped on the G_M swap at fast
+-------------------------------------------
+In the clean-clone CI run of 921e210 the planted G_M swap was not counted as caught, although
+model_f0 read 29.6 and 28.6 % at tt and slow. At fast the swapped cell left the transistor
+ring-down with Q 5.64, below the 5.75 of the model's passive tank, so the bench's first estimate
+of the loop delay came out negative, and the model stopped on a delay outside its delay line. A
+bench that stops prints no figure, and an error is no catch. Fix: a tank that loses more than the
+passive model runs without loop delay, with a note, so its Q is the higher, its settling the
+longer, and f0 is compared as before. The three corners without the fault keep a positive delay
+and the same figures. On a patched copy the mended bench printed model_f0 28.2 % at fast, with
+no delay and Q 5.75 against the transistors' 5.64 (``signoff sim`` at fast, schematic).
