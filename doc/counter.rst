@@ -165,7 +165,8 @@ that corner's Liberty, and prints the worst of setup and hold slack (recovery an
 included). A log with any warning, such as an unconstrained endpoint, fails the bench.
 
 Results of ``signoff sim signoff/tbpf.toml flow --out build/signoff/flow_final`` (extracted), on
-the tree that adds these files to commit 7d11603:
+the tree that adds these files to commit 7d11603. The flow bench of the clean-clone CI run of
+921e210 gave the same cells, areas, violations and slacks.
 
 ==============================  ==========
 Figure                          Value

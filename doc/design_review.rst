@@ -76,7 +76,9 @@ First review
      - Planted swapped XOR inputs change nothing, since XOR commutes.
      - blocks faults
      - Faults are a PLL loop-filter slip and xor/xorb swapped on one G_M cell
-     - the PLL filter fault is a [[fault]] on the lock row. The swap fault waits for the model.
+     - the PLL filter fault is a [[fault]] on the lock row. The swap fault moves model_f0 to
+       29.6 and 28.6 % at tt and slow (CI run of 921e210) and 28.2 % at fast (patched copy,
+       after the model bench was mended in 8e0d398).
 
 Second review
 -------------

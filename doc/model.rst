@@ -67,7 +67,8 @@ Parameters
 The model bench extracts every parameter below at each corner from block benches of the same
 run, and leaves them in its run folder (tbpf_model_params.svh and model_parameters.json). The
 figures are from ``signoff sim signoff/tbpf.toml model --corner C --out build/signoff/model_C``
-on the schematic. The filter time constants, the late and arm delays, the test switch and the
+on the schematic, and the model bench of the clean-clone CI run of 921e210 printed the same
+figures at every corner. The filter time constants, the late and arm delays, the test switch and the
 CMFB stand-in are design values from the cells and are not extracted.
 
 ====================  ======================================  ==========  ================  ================  ================
@@ -138,7 +139,8 @@ after which the tank's envelope at 1 MHz stays within 2 % of its mean over the l
 50 us record. The bench fails when Icarus and Verilator differ by more than 0.1 % in f0 or 0.1 us
 in settling. In every run below they wrote identical records.
 
-Results of the final runs (schematic, transistor ring-down against model):
+Results of those runs and of the CI run of 921e210, which agree to the last digit (schematic,
+transistor ring-down against model):
 
 ======================  ========  ========  ========
 Figure                  tt        slow      fast
@@ -180,7 +182,8 @@ Long records
 ------------
 
 These run outside CI with ``make model-records`` (mk/model.mk), in Verilator, on the parameters
-that the final bench runs above left for each corner, and write their tables to build/model. Every
+that the bench runs above left for each corner, and write their tables to build/model. A second
+``make model-records`` on the parameters of the CI run of 921e210 wrote the same tables. Every
 figure in this section is a model figure.
 
 Tuning. ``make model-sweep`` fits a ring-down at every code (build/model/sweep_C.csv):

@@ -79,3 +79,16 @@ def cell_area(cells, name):
         else:
             total.update(cell_area(cells, target))
     return total
+
+
+# DEVICE AREA OF THE MACRO
+if __name__ == "__main__":
+    import sys
+    from pathlib import Path
+
+    top, *paths = sys.argv[1:] or ["tbpf"]
+    paths = paths or sorted(Path(__file__).resolve().parents[1].glob("cells/*.spice"))
+    area = cell_area(read_cells("".join(Path(path).read_text() for path in paths)), top)
+    for kind in sorted(area):
+        print(f"{kind}_um2 = {area[kind]:.0f}")
+    print(f"total_um2 = {sum(area.values()):.0f}")

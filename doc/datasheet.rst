@@ -1,0 +1,263 @@
+tbpf datasheet
+==============
+
+tbpf is a tunable bandpass filter macro on IHP SG13G2 for the receive channel of an inductive
+position sensor. It is a parallel RLC tank whose inductor is time-based: each tank node drives the
+control share of a five-stage current-starved ring, five XOR gates on matching taps turn the
+rings' phase difference into PWM, and five switched G_M cells return it to the tank as current.
+The inductance is L = pi / (K_VCO I_tail M) with M = 5, so the 7-bit code CODE, which sets
+I_tail = (14 + CODE) IBIAS/34, tunes f0 in proportion to sqrt(14 + CODE). A Type-I PLL locks a
+replica ring to the 16 MHz reference and sets the rings' bias, so K_VCO and the ring frequency
+follow REF rather than the process.
+
+This is the first datasheet. Nothing is drawn yet, so every transistor figure is from the
+schematic with estimated wire loads, and none is extracted. Each figure names the run that made
+it, and the transistor figures were integrated with the trapezoidal rule at 0.25 ns steps, which
+does not resolve the gyrator's Q to better than about 10 % (see "Q and the integration" below).
+f0 and offsets are given at a fixed code, before any code selection.
+
+Pins
+----
+
+==============  =========  ============================================================
+Pin             Direction  Function
+==============  =========  ============================================================
+VDD, VSS        supply     1.08 to 1.32 V
+INP, INN        input      differential input from a 1 kOhm source, common mode 0.45 to 0.75 V
+OUTP, OUTN      output     tank nodes, up to 0.5 pF load each
+REF             input      16 MHz CMOS reference
+IBIAS           input      5 uA into the pin
+EN              input      enable; low stops the rings and resets the PLL filter and counter
+CODE[6:0]       input      G_M tail code, I_tail = (14 + CODE) x IBIAS/34
+TEST            input      test mode: G_M and CMFB off, OUTP on VTEST, OUTN on a V_R replica
+VTEST           input      ring P's control voltage in test mode
+START           input      opens a count window of 256 REF cycles
+CNT_P, CNT_N    output     12-bit counts of the rising edges of ring P's and ring N's five taps
+DONE            output     counts valid
+==============  =========  ============================================================
+
+Corners
+-------
+
+=======  =======  ======  ======  =====================
+Corner   MOS      VDD     temp    rppd, cap_cmim
+=======  =======  ======  ======  =====================
+tt       typical  1.20 V  27 C    typical
+slow     ss       1.08 V  -40 C   wcs
+fast     ff       1.32 V  125 C   bcs
+=======  =======  ======  ======  =====================
+
+Characteristics
+---------------
+
+All transistor figures in this table are from the schematic, in the ``.ci/run`` of commit 921e210 on
+a clean clone (``signoff run signoff/tbpf.toml``, 2026-12-21), and model figures are from the
+real-number model in the same run or from ``make model-records`` on that run's model parameters.
+The right-hand column gives the specification's limit where it has one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 16 18
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+   * - f0 at CODE 0 (MHz)
+     - 0.635
+     - 0.560
+     - 0.624
+     - at most 0.8
+     - schematic, tune
+   * - f0 at CODE 127 (MHz)
+     - 2.023
+     - 1.782
+     - 2.034
+     - at least 1.6
+     - schematic, tune
+   * - Code nearest 1 MHz, its f0 (MHz)
+     - 20, 0.991
+     - 31, 1.014
+     - 22, 1.032
+     -
+     - schematic, tune
+   * - Largest f0 step between codes (%)
+     - 3.54
+     - 3.55
+     - 3.55
+     -
+     - model, every code
+   * - Q at the code nearest 1 MHz
+     - 11.1
+     - 10.9
+     - 9.5
+     - at least 10 at tt, 5 at every corner
+     - schematic, tune; in doubt, see below
+   * - Highest Q of CODE 0, the 1 MHz code and CODE 127
+     - 15.8
+     - 14.9
+     - 11.2
+     - at most 30
+     - schematic, tune
+   * - Passband gain at f0, source to tank (dB)
+     - -2.9
+     - not measured
+     - -5.4
+     -
+     - schematic, bandpass
+   * - Gain at f0 over gain at 2 f0 (dB)
+     - 26.0
+     - not measured
+     - 20.7
+     - at least 20 at tt, 15 at every corner
+     - schematic, bandpass
+   * - 1 dB compression, peak differential at the tank (mV)
+     - not measured
+     - not measured
+     - not measured
+     - at least 80 at CODE 0 and 127
+     - schematic, compress
+   * - 1 dB compression at the code nearest 1 MHz (mV)
+     - 200
+     - 227
+     - 226
+     -
+     - model, gain against amplitude
+   * - Supply rejection, 1 MHz ripple, 3 mismatch samples (dB)
+     - 6.6, 7.9, 13.7
+     - 5.5, 30.4, 4.8
+     - 3.4, 14.4, 6.8
+     - at least 20
+     - schematic, supply; the bench's floor, see below
+   * - Tank offset from ring mismatch (mV)
+     - not measured
+     - not measured
+     - not measured
+     -
+     - see below
+   * - K_VCO per ring (MHz/V)
+     - 8.33
+     - 7.17
+     - 7.54
+     -
+     - schematic, model bench
+   * - Tail unit current (uA), IBIAS/34 = 0.147
+     - 0.146
+     - 0.144
+     - 0.147
+     -
+     - schematic, model bench
+   * - Power at CODE 127, counter idle (uW)
+     - 309
+     - 254
+     - 382
+     - at most 400 at tt
+     - schematic, tune
+   * - PLL lock from EN (us)
+     - 1.48
+     - 1.80
+     - 1.28
+     - at most 10
+     - schematic, pll
+   * - Start-up from EN (us)
+     - 2.76
+     - 2.98
+     - 1.99
+     - at most 20
+     - schematic, tune
+   * - Output settled to 2 % from EN (us)
+     - 19.7
+     - 17.9
+     - 15.2
+     - at most 40
+     - model, model bench
+   * - Model f0 against the transistors (%)
+     - 0.19
+     - 0.49
+     - 1.48
+     - at most 5
+     - model bench
+   * - CMFB phase margin (degrees)
+     - 76.3
+     - 74.8
+     - 73.7
+     - at least 45
+     - schematic, cmfb
+   * - Area (mm2)
+     - not drawn
+     -
+     -
+     -
+     - see below
+
+Lock is the first edge after which every replica period stays within 0.5 % of REF's. Start-up
+adds both rings running and the tank common mode within 5 mV of its final level. Power is at
+CODE 127, the largest tail current. The model has no nonlinearity but the phase detectors' range,
+so its compression point is an upper bound on the circuit's. Its strongest PWM spurs at the tank
+lie near ten times the ring frequency, at -54.6, -54.1 and -54.2 dBc of a 100 mV tone at tt, slow
+and fast. The lines at twice the ring frequency cancel between its identical G_M cells and will
+not cancel as well in the circuit (the document "Real-number model").
+
+Curves
+------
+
+The plots are generated by doc/figures.py from the records of the CI run of 921e210 and from the
+model's code sweeps (``python3 doc/figures.py RUN build/model``).
+
+.. figure:: figures/tuning.png
+
+   f0 and Q over CODE. Lines: the real-number model at each corner, every code (model,
+   ``make model-sweep`` on the model parameters of the CI run of 921e210). Circles: the tune
+   bench's ring-downs at CODE 0, the code nearest 1 MHz and CODE 127 (schematic, tune bench in
+   the same run). The model's loop delay is fitted to the transistor Q at the code nearest 1 MHz
+   alone, so its Q away from that code is not a prediction.
+
+.. figure:: figures/ringdown.png
+
+   Ring-down at the code nearest 1 MHz at tt after a 0.65 V kick, with the envelope fitted over
+   40 to 20 mV of tank swing (schematic, tune bench in the CI run of 921e210).
+
+.. figure:: figures/bandpass.png
+
+   Transfer from the source to the tank at the code nearest 1 MHz, from the bandpass bench's main
+   kick (schematic, bandpass bench in the CI run of 921e210). The slow corner is left out,
+   because its start-up ring is too large beside the kick's response for the bench to trust it.
+
+Open and doubtful figures
+-------------------------
+
+Q and the integration
+    The sign-off integration puts Q at the code nearest 1 MHz within about 10 % only. In runs made
+    for the design review (section "Review of the second landing") on the same circuit at tt and
+    CODE 20, Q read 10.5 to 12.1 at 0.25 ns steps depending on the kick's timing against REF, and
+    9.4 to 10.7 at 0.1 and 0.05 ns. The Q row at tt (at least 10) is
+    therefore printed as met but not shown to be met. A ladder of integrations that fixes a
+    converged figure (``make accuracy``) is not built yet.
+
+Supply rejection
+    The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
+    start-up, the code change and the find kick cannot be told from the 1 MHz response in its
+    window, and with every block on a ripple-free supply the same deck still read 7.4 dB at tt.
+    Antiphase twin runs at 0.05 ns made for the design review read about 10 dB at tt (mismatch
+    sample 1), and the response grew with the ripple, so supply rejection is likely a real miss of
+    the 20 dB that the specification asks for, and not only a bench floor.
+
+Compression
+    Not measured. The compress bench does not yet trust its small-signal reference, because the
+    gain still moves by more than 0.2 dB over the first quarter of its growing tone.
+
+Tank offset from ring mismatch
+    Not measured under mismatch. At the three corners without mismatch the rings differ by 0.03,
+    -0.77 and -2.30 kHz at equal control (model bench, CI run of 921e210), which is 0.004, -0.11 and
+    -0.31 mV of tank offset after division by K_VCO. The budget is 10 mV (1 sigma) for a
+    ring-to-ring mismatch of 0.5 %.
+
+Area
+    Not drawn. The devices of the analog blocks take 0.036 mm2 by their drawn bodies (MIM
+    0.022 mm2, rppd 0.010 mm2, MOS gates 0.004 mm2), from ``python3 -m measure.area`` on the
+    schematic netlists of 921e210. The counter takes 17,900 um2 of standard cells, 1432 cells in
+    0.054 mm2 of core, after the stock flow (flow bench, CI run of 921e210). The MIM can sit
+    above the devices, but the counter alone already takes more than half of the 0.03 mm2 budget
+    of the macro.

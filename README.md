@@ -7,15 +7,16 @@ rings turn their phase difference into PWM, and five switched G_M cells return t
 so that L = pi / (K_VCO * I_tail * M) with M = 5 tap pairs. A Type-I PLL locks a replica ring to the 16 MHz
 reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and -40 to 125 C.
 
-This is the first transistor cut with the repairs of its design review. Nothing is drawn yet, and every figure
-below is from the schematic. The tank tunes and rings down at every corner: the tuning range, Q at 1 MHz
-(11.1, 10.9 and 9.5 at tt, slow and fast), the highest Q, lock, start-up, CMFB and power rows are met, and so is
-the swing after leaving test mode, now that ring N rests before its release and is released from a delayed tap of
-ring P (design failures, "Leaving test mode mid-cycle"). Open: supply rejection, whose bench reads its own
-ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
-slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; three items of the
-crossed corners; and the unbuilt model, logic, flow and layout.
-signoff/pending lists every open item.
+This is the first transistor cut with the repairs of its design review, its real-number model and the test-mode
+counter's bench and flow. Nothing is drawn yet, so every transistor figure below is from the schematic. The tank
+tunes and rings down at every corner: the tuning range, Q at 1 MHz, the highest Q, lock, start-up, CMFB and power
+rows are met, and so are the swing after leaving test mode, the model's agreement with the transistors (f0 within
+1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
+own ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
+slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; test mode in CI; three
+items of the crossed corners; and the layout. Q at 1 MHz is printed as met at tt, but the sign-off integration
+does not resolve it to better than about 10 %, so that row is not shown to be met yet. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -39,27 +40,41 @@ signoff/pending lists every open item.
 
 ## Results
 
-All figures are from the schematic, in one `.ci/run` on a clean clone of commit 56addda (`signoff run
-signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns steps), which ended SIGNOFF OPEN.
-"n.m." means that the bench ran but printed no figure for the row, with the reason on signoff/pending.
+Transistor figures are from the schematic and model figures from the real-number model, all in one `.ci/run` on a
+clean clone of commit 921e210 (`signoff run signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at
+0.25 ns steps). Its spec rows ended as listed below. Its fault check failed, because at the fast corner the planted
+G_M swap made the model bench stop with an error instead of printing a figure, and an error is no catch; commit
+8e0d398 mends the bench (design failures, "Model bench stopped on the G_M swap at fast"). The model column is the
+real-number model at tt from `make model-records` on that run's model parameters. "n.m." means that the bench ran
+but printed no figure for the row, with the reason on signoff/pending.
 
-| Row | Limit | tt | slow | fast | Status |
-| --- | --- | --- | --- | --- | --- |
-| f0_low (MHz) | at most 0.8 | 0.635 | 0.560 | 0.624 | met |
-| f0_high (MHz) | at least 1.6 | 2.023 | 1.782 | 2.034 | met |
-| q_1mhz_typ | at least 10 | 11.1 | | | met |
-| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | met |
-| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | met |
-| startup (us) | at most 20 | 2.76 | 2.98 | 1.99 | met |
-| lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | met |
-| cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | met |
-| power (uW) | at most 400 | 308.7 | | | met |
-| bandpass_typ (dB) | at least 20 | 26.0 | | | met |
-| bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | open |
-| p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | open |
-| psr (dB), 3 samples a corner | at least 20 | 6.6, 7.9, 13.7 | 5.5, 30.4, 4.8 | 3.4, 14.4, 6.8 | open (bench floor) |
-| l_count | at most 10 % | testmode outside CI | | | open |
-| model_f0, settle, counter and flow rows | | not built yet | | | open |
+| Row | Limit | tt | slow | fast | model, tt | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| f0_low (MHz) | at most 0.8 | 0.635 | 0.560 | 0.624 | 0.635 | met |
+| f0_high (MHz) | at least 1.6 | 2.023 | 1.782 | 2.034 | 2.009 | met |
+| q_1mhz_typ | at least 10 | 11.1 | | | 11.9 (fitted) | met, not shown (see below) |
+| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | | met |
+| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | 32.3 | met |
+| startup (us) | at most 20 | 2.76 | 2.98 | 1.99 | | met |
+| lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | | met |
+| settle (us), model | at most 40 | 19.7 | 17.9 | 15.2 | | met |
+| cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | | met |
+| power (uW) | at most 400 | 308.7 | | | | met |
+| bandpass_typ (dB) | at least 20 | 26.0 | | | | met |
+| bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | | open |
+| p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
+| psr (dB), 3 samples a corner | at least 20 | 6.6, 7.9, 13.7 | 5.5, 30.4, 4.8 | 3.4, 14.4, 6.8 | | open (bench floor) |
+| l_count | at most 10 % | testmode outside CI | | | | open |
+| model_f0 (%) | at most 5 | 0.19 | 0.49 | 1.48 | | met |
+| counter_bench, counter_reset | 0 | 0, 0 | | | | met |
+| flow_violations | 0 | 0 | | | | met |
+| slack_slow, slack_fast (ns) | at least 0 | 0.278, 0.118 | | | | met |
+
+The model's f0 is compared at the code nearest 1 MHz of each corner (CODE 20, 30 and 20), where the transistor
+ring-down of the model bench gives 0.9935, 1.0006 and 0.9797 MHz. The model takes its loop delay from that ring-down's
+Q, so its Q there is fitted, and away from that code it is no prediction: at CODE 127 it reads 32.3 against the tune
+bench's 15.8 (model_q_codes on signoff/pending). The counter and flow figures are from the counter's bench in Icarus
+and Verilator on the model and from the stock OpenROAD flow (doc/counter.rst).
 
 The project's own rows from the design review of the first cut:
 
@@ -72,13 +87,15 @@ The project's own rows from the design review of the first cut:
 | cmfb_static (mV) | at most 5 | 0.30 | 0.69 | 0.30 | met |
 | test_exit (mV) | at most 50 | 12.7 (7.5 at CODE 19) | | | met |
 
-The planted PLL filter fault is caught by the row lock in the same run. Every Q is fitted over the same band of tank
-swing, 40 to 20 mV. A single fit scatters by about 10 % between runs that differ only in the kick's timing, and the
-sign-off integration reads Q 10 to 35 % above a reference run at five times the CPU (q_accuracy on signoff/pending):
-Q at 1 MHz read 13.7 at tt in the CI run of 171a20d with the same steady-state circuit, and the bandpass bench found
-Q 14.7 at CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the
-supply bench's floor: with the ripple kept from every block the deck still gave 7.4 dB at tt (design failures,
-"Supply bench reads its own ringing").
+The planted PLL filter fault is caught by the row lock and the counter's window fault by counter_bench in the same
+run. The G_M swap moved model_f0 to 29.6 and 28.6 % at tt and slow in that run, and to 28.2 % at fast in a run of
+the mended bench on a patched copy. Every Q is fitted over the same band of tank swing, 40 to 20 mV. At 0.25 ns
+steps a single fit moves by about 8 % with the kick's timing against REF, and runs made for the design review
+(section "Review of the second landing") on the same circuit read Q at tt, CODE 20 between 9.4 and 10.9 at 0.1 and
+0.05 ns steps, below the 11.1 printed here (q_accuracy on signoff/pending). The bandpass bench found Q 14.7 at
+CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with
+the ripple kept from every block the deck still gave 7.4 dB at tt (design failures, "Supply bench reads its own
+ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
 ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signoff/pending.
@@ -86,32 +103,33 @@ ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signof
 Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
 slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBIAS/34 at CODE 0, 19 and 127.
 
-### CPU time
+### Simulation budget
 
-ngspice analysis time of each run in the `.ci/run` of 56addda above, on a clean clone on eight cores with nothing
-else running. The whole `.ci/run` took 28 minutes. Its simulations took 180 CPU-minutes (169 for the rows, 11 for the
-planted fault) and 347 us of whole-circuit time. The plan allows 25 CPU-s per simulated microsecond for the whole
-circuit at tt, 400 us of whole-circuit time including 60 us kept for the model, 180 CPU-minutes in all and 15
-minutes for any one run.
+The budget is a count: at most 7 million Newton iterations in one `signoff run`, core-only benches counted at half,
+faults included. The `.ci/run` of 921e210 above took 8.24 million iterations, 7.11 million counted, which is 1.6 %
+over (cpu_budget on signoff/pending), and 391 us of whole-circuit time. The model bench with its fault's rerun took
+0.83 million of them. On that day the machine ran about 2.7 times slower per CPU-second than for the previous
+README's table (tune at tt 1162 against 425 CPU-s for the same deck), so the run took 76 minutes, 73 of them in
+`signoff run` (58 for the rows, 15 for the faults), and 439 CPU-minutes of ngspice analysis on eight cores.
+Iterations and time points come from `rusage all` in each deck.
 
-| Bench | Simulated us | tt CPU s | slow CPU s | fast CPU s | CPU s/us |
-| --- | --- | --- | --- | --- | --- |
-| tune (whole circuit) | 20.2 | 425 | 451 | 440 | 21 to 22 |
-| bandpass | 14 | 374 | 384 | 388 | 27 to 28 |
-| supply, per sample | 15.5 | 363 to 380 | 370 to 375 | 340 to 359 | 22 to 25 |
-| compress | 30.8 | 685 | 714 | 707 | 22 to 23 |
-| testexit | 12.5 | 376 | | | 30 |
-| pull (core, loop, bias; 0.2 ns steps) | 24 | 488 | 516 | 510 | 20 to 22 |
-| pll (core, loop, bias; 0.5 ns steps) | 12 | 122 | 134 | 135 | 10 to 11 |
-| pll with the planted fault | 12 | 222 | 213 | 230 | 18 to 19 |
+| Bench | Circuit | Simulated us a run | Runs | Time points a run | Newton iterations a run | Iterations a us | CPU s a run |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tune | whole | 20.2 | 3 | 85,000 | 298,000 to 313,000 | 15,100 | 1123 to 1194 |
+| bandpass | whole | 14 | 3 | 59,000 | 206,000 to 214,000 | 15,000 | 707 to 758 |
+| supply | whole | 15.5 | 9 | 65,500 | 227,000 to 240,000 | 15,100 | 733 to 925 |
+| compress | whole | 30.8 | 3 | 130,000 | 454,000 to 483,000 | 15,300 | 1721 to 1845 |
+| testexit | whole | 12.5 | 1 | 52,600 | 188,000 | 15,100 | 643 |
+| pull | core, loop, bias; 0.2 ns steps | 24 | 3 | 125,000 | 413,000 to 435,000 | 17,800 | 874 to 933 |
+| pll | core, loop, bias; 0.5 ns steps | 12 | 3 | 28,000 | 118,000 to 128,000 | 10,300 | 238 to 273 |
+| pll, planted fault | core, loop, bias | 12 | 3 | 28,000 | 123,000 to 129,000 | 10,500 | 208 to 276 |
+| model: ring | core, loop, bias; 0.5 ns steps | 4.3 | 3 | 8,600 | 38,000 to 40,000 | 9,000 | 63 to 76 |
+| model: tank and tail | tank, G_M, CMFB, bias, core at rest; 10 ns steps | 36 | 3 | 3,700 | 7,800 to 8,400 | 230 | 27 to 29 |
+| model: ring-down | whole | 7.4 | 3 | 31,000 | 110,000 | 14,900 | 363 to 370 |
+| model, planted fault | as the model | | 3 | | 157,000 a corner | | |
 
-Totals: tune 1316, bandpass 1146, supply 3277, compress 2106, testexit 376, pull 1514, pll 391, fault 665 CPU-s
-(cmfb and tail, which print no analysis time, take a few seconds). The longest run (compress at slow, 714 CPU-s)
-is within the plan and the CPU-minutes are at its limit, while bandpass and testexit ran at 27 to 30 CPU-s/us at
-tt and the whole-circuit time, 407 us with the model's 60, is 2 % over (cpu_budget on signoff/pending). The same
-commit's predecessor 5c06bfe, with the same circuit, took 161 CPU-minutes in its CI run an hour earlier, with
-bandpass at 311 and testexit at 270 CPU-s, so one run moves by about a tenth to a fifth with the machine's load.
-testmode runs outside CI.
+cmfb and tail (.ac and .op) take a few seconds, and the logic bench and the flow run no ngspice (about 1 and 3
+minutes). testmode runs outside CI.
 
 ## Ports
 
@@ -141,9 +159,16 @@ unit tests and then `signoff run` on each configuration in signoff/. `make block
 because one run takes 42 us of the whole circuit with the counter in d_cosim. `make crossed` runs each block's
 shortest bench at the five crossed corners of "Crossed corners", also outside CI.
 
+`make model-bench` runs the model bench at each corner into build/signoff/model_CORNER, and `make model-records`
+then runs the model's long records on those parameters (f0 and Q over every code, PWM spurs, gain against
+amplitude, settling over codes; the document "Real-number model"). `make logic` and `make flow` run the counter's
+bench and its OpenROAD flow (the document "Test-mode counter"). `python3 doc/figures.py RUN build/model` draws the
+datasheet's plots from a sign-off run's folder and the model's code sweeps; it needs matplotlib, which nothing else
+imports.
+
 The project needs the `signoff` command (the project's sign-off tool, installed on the machines here) and
-ngspice 45, Icarus Verilog, and Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages into
-a virtual environment). Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, `signoff
+ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) and KLayout, and
+Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages into a virtual environment). Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, `signoff
 run` ends SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
 
 ## Layout of the repository
@@ -151,9 +176,11 @@ run` ends SIGNOFF OPEN, and signoff/pending lists each open item with its reason
 | Folder | Contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell tbpf |
-| rtl/ | the counter in SystemVerilog and its d_cosim wrapper |
+| rtl/ | the counter in SystemVerilog, its d_cosim wrapper and its self-checking bench (bench/) |
+| model/ | the real-number model in SystemVerilog, its bench top and the long records |
+| flow/ | the counter's OpenROAD flow settings, constraints and script |
 | benches/ | ngspice decks and their Python post scripts |
 | measure/ | measurement code used by the post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design notes and failure notes |
+| doc/ | datasheet and its plots, design review, design notes and failure notes |
