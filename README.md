@@ -42,9 +42,12 @@ does not resolve it to better than about 10 %, so that row is not shown to be me
 
 Transistor figures are from the schematic and model figures from the real-number model, all in one `.ci/run` on a
 clean clone of commit 921e210 (`signoff run signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at
-0.25 ns steps). Its spec rows ended as listed below. Its fault check failed, because at the fast corner the planted
-G_M swap made the model bench stop with an error instead of printing a figure, and an error is no catch; commit
-8e0d398 mends the bench (design failures, "Model bench stopped on the G_M swap at fast"). The model column is the
+0.25 ns steps). Its rows ended open as listed below, 22 of 28 items passed and the rest on signoff/pending. Its fault
+check failed, because at the fast corner the planted G_M swap made the model bench stop with an error instead of
+printing a figure, and an error is no catch; commit 8e0d398 mends the bench (design failures, "Model bench stopped
+on the G_M swap at fast"). On a clean clone of b538f27, `signoff run --only faults` printed model_f0 29.6, 28.6 and
+28.2 % under the swap, lock 8.5, 11.9 and 11.9 us under the filter fault and 24 failures under the window fault,
+but it was stopped before its clean rerun of the rows, which its verdict needs, had ended. The model column is the
 real-number model at tt from `make model-records` on that run's model parameters. "n.m." means that the bench ran
 but printed no figure for the row, with the reason on signoff/pending.
 
