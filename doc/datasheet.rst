@@ -13,7 +13,7 @@ follow REF rather than the process.
 This is the first datasheet. Nothing is drawn yet, so every transistor figure is from the
 schematic with estimated wire loads, and none is extracted. Each figure names the run that made
 it, and the transistor figures were integrated with the trapezoidal rule at 0.25 ns steps, which
-does not resolve the gyrator's Q to better than about 10 % (see "Q and the integration" below).
+does not resolve the gyrator's Q (see "Q and the integration" below).
 f0 and offsets are given at a fixed code, before any code selection.
 
 Pins
@@ -29,7 +29,9 @@ REF             input      16 MHz CMOS reference
 IBIAS           input      5 uA into the pin
 EN              input      enable; low stops the rings and resets the PLL filter and counter
 CODE[6:0]       input      G_M tail code, I_tail = (14 + CODE) x IBIAS/34
-TEST            input      test mode: G_M and CMFB off, OUTP on VTEST, OUTN on a V_R replica
+TEST            input      test mode: G_M and CMFB off, OUTP on VTEST, OUTN on a V_R replica.
+                           With VTEST away from OUTN's level as TEST falls, the tank rings
+                           down from the difference it held
 VTEST           input      ring P's control voltage in test mode
 START           input      opens a count window of 256 REF cycles
 CNT_P, CNT_N    output     12-bit counts of the rising edges of ring P's and ring N's five taps
@@ -91,8 +93,8 @@ The right-hand column gives the specification's limit where it has one.
      - model, every code
    * - Q at the code nearest 1 MHz
      - 11.1
-     - 10.9
-     - 9.5
+     - 10.9, not resolved
+     - 9.5, not resolved
      - at least 10 at tt, 5 at every corner
      - schematic, tune; in doubt, see below
    * - Highest Q of CODE 0, the 1 MHz code and CODE 127
@@ -100,7 +102,7 @@ The right-hand column gives the specification's limit where it has one.
      - 14.9
      - 11.2
      - at most 30
-     - schematic, tune
+     - schematic, tune; not resolved, see below
    * - Passband gain at f0, source to tank (dB)
      - -2.9
      - not measured
@@ -193,12 +195,12 @@ The right-hand column gives the specification's limit where it has one.
      - see below
 
 Lock is the first edge after which every replica period stays within 0.5 % of REF's. Start-up
-adds both rings running and the tank common mode within 5 mV of its final level. Power is at
-CODE 127, the largest tail current. The model has no nonlinearity but the phase detectors' range,
-so its compression point is an upper bound on the circuit's. Its strongest PWM spurs at the tank
-lie near ten times the ring frequency, at -54.6, -54.1 and -54.2 dBc of a 100 mV tone at tt, slow
-and fast. The lines at twice the ring frequency cancel between its identical G_M cells and will
-not cancel as well in the circuit (the document "Real-number model").
+adds both rings running and the tank common mode within 5 mV of its level about 4 us after EN.
+Power is at CODE 127, the largest tail current. The model has no nonlinearity but the phase
+detectors' range, so its compression point is an upper bound on the circuit's. Its strongest PWM
+spurs at the tank lie near ten times the ring frequency, at -54.6, -54.1 and -54.2 dBc of a
+100 mV tone at tt, slow and fast. The lines at twice the ring frequency cancel between its
+identical G_M cells and will not cancel as well in the circuit (the document "Real-number model").
 
 Curves
 ------
@@ -211,8 +213,9 @@ model's code sweeps (``python3 doc/figures.py RUN build/model``).
    f0 and Q over CODE. Lines: the real-number model at each corner, every code (model,
    ``make model-sweep`` on the model parameters of the CI run of 921e210). Circles: the tune
    bench's ring-downs at CODE 0, the code nearest 1 MHz and CODE 127 (schematic, tune bench in
-   the same run). The model's loop delay is fitted to the transistor Q at the code nearest 1 MHz
-   alone, so its Q away from that code is not a prediction.
+   the same run), whose Q the sign-off integration does not resolve. The model's loop delay is
+   fitted to the transistor Q at the code nearest 1 MHz alone, so its Q away from that code is not
+   a prediction.
 
 .. figure:: figures/ringdown.png
 
@@ -229,11 +232,13 @@ Open and doubtful figures
 -------------------------
 
 Q and the integration
-    The sign-off integration puts Q at the code nearest 1 MHz within about 10 % only. In runs made
-    for the design review (section "Review of the second landing") on the same circuit at tt and
-    CODE 20, Q read 10.5 to 12.1 at 0.25 ns steps depending on the kick's timing against REF, and
-    9.4 to 10.7 at 0.1 and 0.05 ns. The Q row at tt (at least 10) is
-    therefore printed as met but not shown to be met. A ladder of integrations that fixes a
+    The sign-off integration does not resolve the gyrator's Q. In runs made for the design review
+    (section "Review of the second landing") on the same circuit at tt and CODE 20, Q read 10.5 to
+    12.1 at 0.25 ns steps depending on the kick's timing against REF, and 9.4 to 10.7 at 0.1 and
+    0.05 ns. The Q row at tt (at least 10) is therefore printed as met but not shown to be met.
+    At slow and fast, finer integration moves Q by far more than 10 %, so Q at the code nearest
+    1 MHz at these corners and the highest Q at every corner are not resolved and should not be
+    used to size the channel's bandwidth or settling. A ladder of integrations that fixes a
     converged figure (``make accuracy``) is not built yet.
 
 Supply rejection

@@ -208,3 +208,20 @@ Smaller findings of the same review:
   is 8 us, four cycles at 0.52 MHz.
 - The two MIM devices between the tank nodes now face opposite ways, so each tank node carries one
   bottom plate.
+
+Corrections of the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 34 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - The datasheet and README claimed more than the circuit holds.
+     - no row missed
+     - Q away from the 1 MHz code at tt marked unresolved, start-up level taken about 4 us
+       after EN, test_exit stated with VTEST at OUTN's level
+     - Datasheet and README corrected.

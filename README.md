@@ -9,13 +9,13 @@ reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and 
 
 This is the first transistor cut with the repairs of its design review, its real-number model and the test-mode
 counter's bench and flow. Nothing is drawn yet, so every transistor figure below is from the schematic. The tank
-tunes and rings down at every corner: the tuning range, Q at 1 MHz, the highest Q, lock, start-up, CMFB and power
-rows are met, and so are the swing after leaving test mode, the model's agreement with the transistors (f0 within
+tunes and rings down at every corner: the tuning range, lock, start-up, CMFB and power rows are met, and so are the
+swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
 own ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
 slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; test mode in CI; three
-items of the crossed corners; and the layout. Q at 1 MHz is printed as met at tt, but the sign-off integration
-does not resolve it to better than about 10 %, so that row is not shown to be met yet. The datasheet
+items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be met yet,
+because the sign-off integration does not resolve Q (see below). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
 
 ## Block diagram
@@ -56,8 +56,8 @@ but printed no figure for the row, with the reason on signoff/pending.
 | f0_low (MHz) | at most 0.8 | 0.635 | 0.560 | 0.624 | 0.635 | met |
 | f0_high (MHz) | at least 1.6 | 2.023 | 1.782 | 2.034 | 2.009 | met |
 | q_1mhz_typ | at least 10 | 11.1 | | | 11.9 (fitted) | met, not shown (see below) |
-| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | | met |
-| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | 32.3 | met |
+| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | | met, not resolved at slow and fast (see below) |
+| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | 32.3 | met, not resolved (see below) |
 | startup (us) | at most 20 | 2.76 | 2.98 | 1.99 | | met |
 | lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | | met |
 | settle (us), model | at most 40 | 19.7 | 17.9 | 15.2 | | met |
@@ -88,17 +88,18 @@ The project's own rows from the design review of the first cut:
 | tail_unit (%) | at most 3 | 1.11 | 2.93 | 0.28 | met |
 | cm_startup (mV) | at most 100 | 0.30 | 0.21 | 3.67 | met |
 | cmfb_static (mV) | at most 5 | 0.30 | 0.69 | 0.30 | met |
-| test_exit (mV) | at most 50 | 12.7 (7.5 at CODE 19) | | | met |
+| test_exit (mV) | at most 50 | 12.7 (7.5 at CODE 19), with VTEST at OUTN's level as TEST falls | | | met |
 
 The planted PLL filter fault is caught by the row lock and the counter's window fault by counter_bench in the same
 run. The G_M swap moved model_f0 to 29.6 and 28.6 % at tt and slow in that run, and to 28.2 % at fast in a run of
 the mended bench on a patched copy. Every Q is fitted over the same band of tank swing, 40 to 20 mV. At 0.25 ns
 steps a single fit moves by about 8 % with the kick's timing against REF, and runs made for the design review
 (section "Review of the second landing") on the same circuit read Q at tt, CODE 20 between 9.4 and 10.9 at 0.1 and
-0.05 ns steps, below the 11.1 printed here (q_accuracy on signoff/pending). The bandpass bench found Q 14.7 at
-CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with
-the ripple kept from every block the deck still gave 7.4 dB at tt (design failures, "Supply bench reads its own
-ringing").
+0.05 ns steps, below the 11.1 printed here (q_accuracy on signoff/pending). At slow and fast, finer integration
+moves Q by far more than 10 %, so Q at 1 MHz there and the highest Q at every corner are not resolved and should
+not be used to size the channel's bandwidth or settling. The bandpass bench found Q 14.7 at CODE 23 (f0 1.039 MHz)
+against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with the ripple kept from
+every block the deck still gave 7.4 dB at tt (design failures, "Supply bench reads its own ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
 ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signoff/pending.
@@ -145,7 +146,7 @@ minutes). testmode runs outside CI.
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
 | CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x IBIAS/34 |
-| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for over 100 ns and restarts about a quarter period after ring P |
+| TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for over 100 ns and restarts about a quarter period after ring P. With VTEST away from OUTN's level as TEST falls, the tank rings down from the difference it held |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
 | CNT_P[11:0], CNT_N[11:0] | output | rising edges of the five taps of ring P and of ring N in the window |
