@@ -9,7 +9,7 @@ xcascp tankp vgc sidep vss sg13_lv_nmos w=8u l=1u m=4
 xcascn tankn vgc siden vss sg13_lv_nmos w=8u l=1u m=4
 xsteerp sidep xor common vss sg13_lv_nmos w=8u l=0.13u   $ wide, so the cascodes keep their V_DS at slow
 xsteern siden xorb common vss sg13_lv_nmos w=8u l=0.13u
-xtail common vgn vss vss sg13_lv_nmos w=4u l=8u m=4     $ I_tail up to 24 uA
+xtail common vgn vss vss sg13_lv_nmos w=8u l=8u m=4     $ I_tail up to 35 uA, V_GS low for the copy at slow and hot
 cwirecommon common vss 3f                                $ estimated wire load
 .ends
 
@@ -25,7 +25,7 @@ cwireoff off vss 3f                                 $ estimated wire load
 
 * G_M
 .subckt tbpf_gm xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
-+ code0 code1 code2 code3 code4 code5 code6 en test ibn tankp tankn vdd vss
++ code0 code1 code2 code3 code4 code5 code6 en test ibn vbs tankp tankn vdd vss
 
 * ENABLE, low in test mode
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -37,14 +37,36 @@ xonn2 on test vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffp off on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffn off on vss vss sg13_lv_nmos w=0.15u l=0.13u
 
+* UNIT REFERENCE
+* L = pi/(K_VCO I_tail M), and K_VCO falls 2.8 to 1 from fast, cold and low passives to slow, hot
+* and high passives, where the PLL raises the fine bias to hold the rings at 16 MHz. The unit
+* therefore takes a fixed share from IBIAS and a share that follows vbs through a degenerated
+* NMOS, whose V_GS also falls with temperature. With vbs in lock the unit is 0.157 uA at tt,
+* 0.072 uA at ff, 1.08 V, -40 C and 0.21 uA at ss, 1.08 V, 125 C.
+xconst pref ibn constx vss sg13_lv_nmos w=0.5u l=4u m=6         $ 0.88 uA, 6 units of IBIAS/34
+xconston constx on vss vss sg13_lv_nmos w=1u l=0.13u
+* vbs moves with the supply ripple that the PLL cancels in the rings. A tail that followed it at
+* 1 MHz would scale the tank's DC differential current into the passband, so the track gate sits
+* behind a 0.5 us pole.
+xfilter vbs fine vss rppd w=0.5u l=960u b=0                     $ 500 kOhm
+xfiltercap fine vss cap_cmim w=25.8u l=25.8u                    $ 1 pF
+xtrack pref fine track vss sg13_lv_nmos w=2u l=2u               $ 1.3 uA at tt
+xtrackres track trackx vss rppd w=0.5u l=384u b=0               $ 200 kOhm
+xtrackon trackx on vss vss sg13_lv_nmos w=1u l=0.13u
+xprefdiode pref pref vdd vdd sg13_lv_pmos w=2u l=4u m=16           $ low V_SG, so xtrack keeps its V_DS at slow and hot
+xprefoff pref on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xprefcopy unit pref vdd vdd sg13_lv_pmos w=2u l=4u m=15          $ 15 of 16, for the unit at tt
+xunit unit unit vss vss sg13_lv_nmos w=0.5u l=4u m=14           $ 14 units, the DAC's reference
+xunitoff unit off vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * DAC CASCODE BIAS
 * vcas sits one cascode V_GS above a unit diode at the unit density, so the DAC sinks see the
-* drain voltage of the ibn diodes. The stack takes its current from a sink cascoded by vcas
+* drain voltage of the unit diodes. The stack takes its current from a sink cascoded by vcas
 * itself, and xgenstart carries that sink while vcas is still low. vcas is held at vss while
 * the G_M is off, which turns the whole DAC off.
-xgensink genmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
+xgensink genmid unit vss vss sg13_lv_nmos w=0.5u l=4u m=8
 xgencascode genx vcas genmid vss sg13_lv_nmos w=0.3u l=4u m=8
-xgenstart genx ibn genmid vss sg13_lv_nmos w=1u l=1u
+xgenstart genx unit genmid vss sg13_lv_nmos w=1u l=1u
 xgenon pgen on genx vss sg13_lv_nmos w=1u l=0.13u
 xgenp pgen pgen vdd vdd sg13_lv_pmos w=1u l=4u
 xgenpoff pgen on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -54,16 +76,16 @@ xcasunit casmid casmid vss vss sg13_lv_nmos w=0.5u l=4u m=8
 xcasoff vcas off vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcasmidoff casmid off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* TAIL DAC, (14 + CODE) units of IBIAS/34
-xfixed fixedmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=14
+* TAIL DAC, (14 + CODE) units
+xfixed fixedmid unit vss vss sg13_lv_nmos w=0.5u l=4u m=14
 xfixedc vgp vcas fixedmid vss sg13_lv_nmos w=0.3u l=4u m=14
-xu0 m0 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=1
-xu1 m1 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=2
-xu2 m2 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=4
-xu3 m3 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=8
-xu4 m4 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=16
-xu5 m5 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=32
-xu6 m6 ibn vss vss sg13_lv_nmos w=0.5u l=4u m=64
+xu0 m0 unit vss vss sg13_lv_nmos w=0.5u l=4u m=1
+xu1 m1 unit vss vss sg13_lv_nmos w=0.5u l=4u m=2
+xu2 m2 unit vss vss sg13_lv_nmos w=0.5u l=4u m=4
+xu3 m3 unit vss vss sg13_lv_nmos w=0.5u l=4u m=8
+xu4 m4 unit vss vss sg13_lv_nmos w=0.5u l=4u m=16
+xu5 m5 unit vss vss sg13_lv_nmos w=0.5u l=4u m=32
+xu6 m6 unit vss vss sg13_lv_nmos w=0.5u l=4u m=64
 xc0 s0 vcas m0 vss sg13_lv_nmos w=0.3u l=4u m=1
 xc1 s1 vcas m1 vss sg13_lv_nmos w=0.3u l=4u m=2
 xc2 s2 vcas m2 vss sg13_lv_nmos w=0.3u l=4u m=4
@@ -93,17 +115,17 @@ xd6 s6 code6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * PMOS MIRROR
 * Long devices, because the copy's drain sits up to 0.85 V away from the diode's.
-xdiodep vgp vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32      $ V_SG under 0.57 V at slow, CODE 127
+xdiodep vgp vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32      $ V_SG 0.59 V at slow, CODE 127
 xoffgp vgp on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xcopy vgc vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32
 
 * TAIL REFERENCE
 * The stack's cascode is four times as wide as a tail's, so the tails' side nodes sit below vgn
-* and their cascodes keep about 75 mV of V_DS at slow, CODE 127. xrefsteer carries the drop of an
+* and their cascodes keep 158 mV of V_DS at slow, CODE 127. xrefsteer carries the drop of an
 * on steering switch into the stack.
 xdiodec vgc vgc refx vss sg13_lv_nmos w=8u l=1u m=16
 xrefsteer refx vdd vgn vss sg13_lv_nmos w=8u l=0.13u
-xdioden vgn vgn vss vss sg13_lv_nmos w=4u l=8u m=4
+xdioden vgn vgn vss vss sg13_lv_nmos w=8u l=8u m=4
 xoffgc vgc off vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffgn vgn off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -111,11 +133,11 @@ xoffgn vgn off vss vss sg13_lv_nmos w=0.15u l=0.13u
 * Their own quarter-current reference, so that the DAC's PMOS mirror carries no tank load.
 xhalfrefc vgh vgc hrefx vss sg13_lv_nmos w=8u l=1u
 xhalfsteer hrefx vdd hrefmid vss sg13_lv_nmos w=2u l=0.13u
-xhalfref hrefmid vgn vss vss sg13_lv_nmos w=4u l=8u
-xhalfdiode vgh vgh vdd vdd sg13_lv_pmos w=1u l=2u
+xhalfref hrefmid vgn vss vss sg13_lv_nmos w=8u l=8u
+xhalfdiode vgh vgh vdd vdd sg13_lv_pmos w=2u l=2u
 xhalfoff vgh on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xhalfp tankp vgh vdd vdd sg13_lv_pmos w=1u l=2u m=10     $ 2.5 I_tail, five half-tails
-xhalfn tankn vgh vdd vdd sg13_lv_pmos w=1u l=2u m=10
+xhalfp tankp vgh vdd vdd sg13_lv_pmos w=2u l=2u m=10     $ 2.5 I_tail, five half-tails
+xhalfn tankn vgh vdd vdd sg13_lv_pmos w=2u l=2u m=10
 
 * CELLS
 xcell0 xor0 xorb0 vgn vgc tankp tankn vss tbpf_gm_cell
@@ -149,6 +171,8 @@ xswitch6 loss6p loss6n code6 vdd vss tbpf_gm_switch
 * WIRES
 cwgp vgp vss 20f                                             $ estimated wire load
 cwgn vgn vss 20f                                             $ estimated wire load
+cwunit unit vss 20f                                          $ estimated wire load
+cwpref pref vss 5f                                           $ estimated wire load
 cwgc vgc vss 10f                                             $ estimated wire load
 cwcas vcas vss 10f                                           $ estimated wire load
 cwp tankp vss 15f                                            $ estimated wire load

@@ -18,7 +18,8 @@ testmode: cosim
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI
 # (benches/crossed.toml): tail for the G_M's DAC, cmfb, pll for the core, loop and bias, and tune
 # for the tank, the G_M cells and the whole circuit. Results in doc/corners.rst with the run.
-CROSSED_CORNERS := slow_cold_high slow_hot_low fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSED_CORNERS := slow_cold_high slow_hot_low fast_hot_low slow_mos_fast_passives fast_mos_slow_passives \
+	fast_cold_low slow_hot_high
 CROSSED_BENCHES := tail cmfb pll tune
 
 .PHONY: crossed
