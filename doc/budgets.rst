@@ -9,21 +9,26 @@ column was run with ``--corner`` set to that corner.
 G_M tail current against CODE
 -----------------------------
 Bench ``tail``: tbpf_bias and tbpf_gm, tank nodes held on V_R, every cell steering its tail
-out of tankp. It prints the largest error of the unit current against IBIAS/34 over CODE 0, 19
-and 127, held to 3 % by the project's row tail_unit, the half-tail PMOS's margin to saturation
-and the tail's V_DS at CODE 127. Figures from ``signoff sim signoff/tbpf.toml tail --corner C``
-on the schematic of the cascoded DAC and the G_M cell with a cascode on each side.
+out of tankp. The unit follows the rings' fine bias vbs, so the bench holds vbs at 0.35 and
+0.7 VDD, the ends of its lock level at the three corners, and prints the largest error of the
+unit at CODE 0 and 127 against the unit at CODE 19, held to 3 % by the project's row
+tail_unit, with the half-tail PMOS's margin to saturation, the tail's V_DS and the unit at
+CODE 127 for vbs at 0.7 VDD. Figures from ``signoff sim signoff/tbpf.toml tail --corner C`` on
+the schematic of commit 9d9d610.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          slow        fast
 ==============================  ==========  ==========  ==========
-Unit error, worst code (%)      1.11        2.93        0.28
-Half-tail margin (mV)           318.7       224.8       399.0
-Tail V_DS at CODE 127 (mV)      380         434         341
+Unit error, worst code (%)      0.54        0.64        1.87
+Half-tail margin (mV)           352.5       284.8       392.5
+Tail V_DS at CODE 127 (mV)      330         357         314
+Unit at vbs = 0.7 VDD (uA)      0.223       0.165       0.288
 ==============================  ==========  ==========  ==========
 
-The error at slow is mostly a slope with code, from -1.7 % at CODE 0 to -2.9 % at CODE 127,
-and leaves little margin. The first cut's DAC was 30 % high at CODE 0 at tt and 45 % at fast.
+With vbs at the level the PLL finds in lock, the unit is 0.157, 0.167 and 0.157 uA at tt, slow
+and fast, against IBIAS/34 = 0.147 uA. The kvco bench gave that level (0.577, 0.757 and
+0.436 V), and the tail deck was run once at each with vbs held there. The first cut's DAC was
+30 % high at CODE 0 at tt and 45 % at fast.
 
 Ring K_VCO from the tank input
 ------------------------------
@@ -33,15 +38,15 @@ through 100 Ohm each and takes K_VCO from dV = +-20 mV. Figures from
 ``signoff sim signoff/tbpf.toml BENCH --corner C`` on the schematic of the core with its own
 bias branches for each signal ring.
 
-==============================  ==========  ==========  ==========
-Figure                          tt          slow        fast
-==============================  ==========  ==========  ==========
-K_VCO, kvco (MHz/V)             8.26        6.84        7.75
-K_VCO, pull (MHz/V)             8.42        7.23        7.55
-Change at 1 mV, error (%)       0.7         16.1        0.8
-Phase step at 20 mV, spread (%) 0.5         1.8         0.6
-Offset at dV = 0 (mV)           0.06        0.03        0.02
-==============================  ==========  ==========  ==========
+================================  ==========  ==========  ==========
+Figure                            tt          slow        fast
+================================  ==========  ==========  ==========
+K_VCO, kvco (MHz/V)               8.26        6.84        7.75
+K_VCO, pull (MHz/V)               8.42        7.23        7.55
+Change at 1 mV, error (%)         0.7         16.1        0.8
+Phase step at 20 mV, spread (%)   0.5         1.8         0.6
+Offset at dV = 0 (mV)             0.06        0.03        0.02
+================================  ==========  ==========  ==========
 
 The kvco row is from ``signoff sim`` with gear integration, and the pull rows are from the CI run
 of 974f2fa (trapezoidal rule; with gear in the CI run of d9fbdd6 they were 0.0, 14.5 and 0.8 %

@@ -2,11 +2,13 @@ Crossed corners
 ===============
 
 The specification's ranges allow corners between the three locked ones. Each block's shortest
-bench ran once at five crossings, outside CI, with ``make crossed`` (benches/crossed.toml, which
+bench runs once at seven crossings, outside CI, with ``make crossed`` (benches/crossed.toml, which
 adds these corners to signoff/tbpf.toml): tail for the G_M's DAC, cmfb, pll for the core, loop
 and bias, and tune for the tank, the G_M cells and the whole circuit. All figures are schematic,
-from one run of commit 171a20d with the files of crossed.toml and mk/blocks.mk as committed after
-it, on 2026-12-20, trapezoidal rule, whole-circuit decks at 0.25 ns.
+from runs of commit 9d9d610 on 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns.
+At fast_cold_low and slow_hot_high the tune deck that ``signoff sim`` wrote was run by ngspice
+itself, because the bench's 45-minute time-out ended it on a loaded machine, and its post ran on
+the record.
 
 ================================  =======  ====  =====  ==========================================
 crossing                          process  VDD   temp   passives (rppd, cap_cmim, hbt)
@@ -16,41 +18,58 @@ slow_hot_low                      ss       1.08  125    wcs
 fast_hot_low                      ff       1.08  125    bcs
 slow_mos_fast_passives            ss       1.08  -40    bcs
 fast_mos_slow_passives            ff       1.32  125    wcs
+fast_cold_low                     ff       1.08  -40    bcs
+slow_hot_high                     ss       1.32  125    wcs
 ================================  =======  ====  =====  ==========================================
 
-Figures that the rows of the specification and of the project bound (q_1mhz_typ, power and
-bandpass_typ hold at tt only and are given for information):
+Figures that the rows of the specification and of the project bound:
 
-=======================  ==============  ============  ===========  ======================  ======================
-figure                   slow_cold_high  slow_hot_low  fast_hot_low  slow_mos_fast_passives  fast_mos_slow_passives
-=======================  ==============  ============  ===========  ======================  ======================
-f0 at CODE 0 (MHz)       0.563           0.445         0.654        not fitted              0.511
-f0 at CODE 127 (MHz)     1.810           **1.384**     2.115        2.194                   1.707
-code nearest 1 MHz       30              57            19           15                      42
-Q there                  11.9            10.4          9.0          8.4                     11.7
-Q at CODE 127            17.8            10.0          17.6         17.6                    14.5
-lock (us)                1.73            2.61          **11.9**     1.54                    1.60
-start-up (us)            3.0             3.5           **20.1**     3.3                     3.1
-CMFB phase margin (deg)  73.6            76.7          73.1         75.2                    77.1
-CMFB static error (mV)   0.39            2.34          0.29         0.72                    0.33
-tail unit error (%)      1.38            1.66          0.81         2.93                    0.28
-=======================  ==============  ============  ===========  ======================  ======================
+==========================  ==============  ============  ============  ======================  ======================  =============  =============
+figure                      slow_cold_high  slow_hot_low  fast_hot_low  slow_mos_fast_passives  fast_mos_slow_passives  fast_cold_low  slow_hot_high
+==========================  ==============  ============  ============  ======================  ======================  =============  =============
+f0 at CODE 0 (MHz)          not run         0.535         0.528         not run                 not run                 0.553          0.592
+f0 at CODE 127 (MHz)        not run         1.710         1.793         not run                 not run                 1.835          1.899
+code nearest 1 MHz          not run         36            33            not run                 not run                 33             26
+Q there                     not run         13.0          7.3           not run                 not run                 7.8            16.8
+Q at CODE 127               not run         19.8          11.3          not run                 not run                 11.5           25.6
+lock (us), pll              1.79            2.61          11.90         1.54                    1.60                    1.22           1.99
+start-up (us), tune         not run         20.1          20.1          not run                 not run                 3.3            3.4
+CMFB phase margin (deg)     74.7            77.2          73.6          76.1                    77.8                    75.2           77.5
+CMFB static error (mV)      0.39            0.52          0.28          0.69                    0.33                    0.32           0.27
+tail unit error (%)         0.49            1.84          2.03          0.74                    1.98                    0.68           1.56
+==========================  ==============  ============  ============  ======================  ======================  =============  =============
 
-What failed:
+The tune runs at slow_cold_high, slow_mos_fast_passives and fast_mos_slow_passives were stopped to
+leave the machine to the CI run and are not recorded for 9d9d610. Their tail units at the fine
+bias that the kvco bench found there are 1.24, 0.91 and 1.35 times IBIAS/34 (tail deck, schematic),
+and at commit 171a20d, with the unit at IBIAS/34, their range was 0.563 to 1.810, up to 2.194 and
+0.511 to 1.707 MHz. These are on signoff/pending (crossed_tune_rerun).
+
+The tail unit follows the PLL's fine bias vbs, which the PLL sets from 0.17 V at fast_cold_low
+to 0.94 V at slow_hot_high, so the tuning range holds where K_VCO alone spans 2.85 to 1 (the
+kvco bench gave 12.9 MHz/V at fast_cold_low and 4.5 MHz/V at slow_hot_low). Before that change
+(commit f3f88e5) the lowest code gave 0.831 MHz at fast_cold_low and the highest 1.517 MHz at
+slow_hot_high and 1.38 MHz at slow_hot_low (Design failures, "Tuning range at fast and cold, and
+slow and hot").
+
+What fails:
 
 - **fast_hot_low: the PLL does not lock.** Its filter voltage vb ends at 0.22 V after a peak of
   0.87 V: with the fast transistors hot at 1.08 V the replica runs above 16 MHz with its fine
   share nearly off, so the ring's range no longer holds the reference. The whole circuit still
-  filters there (tune fits Q 9.0 near 1 MHz), because the signal rings need no lock to work, but
-  start-up, which the tune bench counts until lock and a settled common mode, is not reached
-  within its 20 us. Listed on signoff/pending
-  (crossed_fast_hot_low); the mend is a range for the coarse share that follows temperature.
-- **slow_hot_low: the top of the tuning range is 1.38 MHz**, against at least 1.6 MHz. Both
-  ends sit at 0.69 of their tt values, and the ratio of the ends (3.1) is that of the tail
-  current, so K_VCO times the tail unit falls by about half at ss and 125 C. Listed on
+  filters there, because the signal rings need no lock to work, but start-up, which the tune
+  bench counts until lock and a settled common mode, is not reached within the run. Listed on
+  signoff/pending (crossed_fast_hot_low).
+- **slow_hot_low: start-up prints the whole run.** The replica's last period outside 0.5 % of
+  REF ends at 2.78 us, which leaves 19 locked periods before the first kick at 4 us, and the tune
+  bench asks for 20 there. The pll bench gives lock at 2.61 us at this crossing. Listed on
   signoff/pending (crossed_slow_hot_low).
-- **slow_mos_fast_passives: the lowest code's ring-down is not fitted**, because the record holds
-  fewer than three cycles of it within the band (the tune bench's window, not the circuit); so
-  f0_low and q_max print no figure there. Listed (crossed_low_code_window).
+- **slow_mos_fast_passives: the lowest code's ring-down was not fitted** at commit 171a20d,
+  because the record held fewer than three cycles of it within the band (the tune bench's
+  window, not the circuit). Not rerun on 9d9d610. Listed (crossed_low_code_window).
 
-Nothing else missed a bound. The locked corners are unchanged.
+The highest Q at slow_hot_high, 25.6 at CODE 127, is within the row's 30 but is the
+sign-off integration's figure, which does not resolve the top code's Q (the datasheet, "Q and
+the integration").
+
+Nothing else that was run missed a bound. The locked corners are unchanged.

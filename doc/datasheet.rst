@@ -6,9 +6,11 @@ position sensor. It is a parallel RLC tank whose inductor is time-based: each ta
 control share of a five-stage current-starved ring, five XOR gates on matching taps turn the
 rings' phase difference into PWM, and five switched G_M cells return it to the tank as current.
 The inductance is L = pi / (K_VCO I_tail M) with M = 5, so the 7-bit code CODE, which sets
-I_tail = (14 + CODE) IBIAS/34, tunes f0 in proportion to sqrt(14 + CODE). A Type-I PLL locks a
-replica ring to the 16 MHz reference and sets the rings' bias, so K_VCO and the ring frequency
-follow REF rather than the process.
+I_tail = (14 + CODE) I_u, tunes f0 in proportion to sqrt(14 + CODE). A Type-I PLL locks a
+replica ring to the 16 MHz reference and sets the rings' fine bias, so the ring frequency follows
+REF rather than the process. K_VCO still moves with process, temperature and the passives, and
+the tail unit I_u follows the same fine bias, so K_VCO I_u and the tuning range hold across the
+corners.
 
 This is the first datasheet. Nothing is drawn yet, so every transistor figure is from the
 schematic with estimated wire loads, and none is extracted. Each figure names the run that made
@@ -28,7 +30,7 @@ OUTP, OUTN      output     tank nodes, up to 0.5 pF load each
 REF             input      16 MHz CMOS reference
 IBIAS           input      5 uA into the pin
 EN              input      enable; low stops the rings and resets the PLL filter and counter
-CODE[6:0]       input      G_M tail code, I_tail = (14 + CODE) x IBIAS/34
+CODE[6:0]       input      G_M tail code, I_tail = (14 + CODE) x I_u, I_u set by the fine bias
 TEST            input      test mode: G_M and CMFB off, OUTP on VTEST, OUTN on a V_R replica.
                            With VTEST away from OUTN's level as TEST falls, the tank rings
                            down from the difference it held
@@ -52,10 +54,12 @@ fast     ff       1.32 V  125 C   bcs
 Characteristics
 ---------------
 
-All transistor figures in this table are from the schematic, in the ``.ci/run`` of commit 921e210 on
-a clean clone (``signoff run signoff/tbpf.toml``, 2026-12-21), and model figures are from the
-real-number model in the same run or from ``make model-records`` on that run's model parameters.
-The right-hand column gives the specification's limit where it has one.
+All transistor figures in this table are from the schematic. Rows marked 9d9d610 are from the
+``.ci/run`` of that commit on a clean clone (``signoff run signoff/tbpf.toml``, 2026-12-21), in
+which the tail unit follows the PLL's fine bias. The other rows are from the ``.ci/run`` of commit
+921e210, before that change, and model figures are from the real-number model in that run or from
+``make model-records`` on its model parameters. The PLL, the rings and the tank are the same in
+both commits. The right-hand column gives the specification's limit where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -68,23 +72,23 @@ The right-hand column gives the specification's limit where it has one.
      - Limit
      - Source
    * - f0 at CODE 0 (MHz)
-     - 0.635
-     - 0.560
-     - 0.624
+     - 0.661
+     - 0.601
+     - 0.633
      - at most 0.8
-     - schematic, tune
+     - schematic, tune, 9d9d610
    * - f0 at CODE 127 (MHz)
-     - 2.023
-     - 1.782
-     - 2.034
+     - 2.087
+     - 1.919
+     - 2.137
      - at least 1.6
-     - schematic, tune
+     - schematic, tune, 9d9d610
    * - Code nearest 1 MHz, its f0 (MHz)
-     - 20, 0.991
-     - 31, 1.014
-     - 22, 1.032
+     - 18, 0.997
+     - 25, 1.007
+     - 21, 1.022
      -
-     - schematic, tune
+     - schematic, tune, 9d9d610
    * - Largest f0 step between codes (%)
      - 3.54
      - 3.55
@@ -92,17 +96,17 @@ The right-hand column gives the specification's limit where it has one.
      -
      - model, every code
    * - Q at the code nearest 1 MHz
-     - 11.1
-     - 10.9, not resolved
-     - 9.5, not resolved
+     - 10.0
+     - 13.7, not resolved
+     - 8.2, not resolved
      - at least 10 at tt, 5 at every corner
-     - schematic, tune; in doubt, see below
+     - schematic, tune, 9d9d610; in doubt, see below
    * - Highest Q of CODE 0, the 1 MHz code and CODE 127
-     - 15.8
-     - 14.9
-     - 11.2
+     - 21.0
+     - 22.7
+     - 17.7
      - at most 30
-     - schematic, tune; not resolved, see below
+     - schematic, tune, 9d9d610; not resolved, see below
    * - Passband gain at f0, source to tank (dB)
      - -2.9
      - not measured
@@ -152,11 +156,11 @@ The right-hand column gives the specification's limit where it has one.
      -
      - schematic, model bench
    * - Power at CODE 127, counter idle (uW)
-     - 309
-     - 254
-     - 382
+     - 329
+     - 288
+     - 404
      - at most 400 at tt
-     - schematic, tune
+     - schematic, tune, 9d9d610
    * - PLL lock from EN (us)
      - 1.48
      - 1.80
@@ -164,11 +168,11 @@ The right-hand column gives the specification's limit where it has one.
      - at most 10
      - schematic, pll
    * - Start-up from EN (us)
-     - 2.76
-     - 2.98
-     - 1.99
+     - 3.34
+     - 3.90
+     - 2.42
      - at most 20
-     - schematic, tune
+     - schematic, tune, 9d9d610
    * - Output settled to 2 % from EN (us)
      - 19.7
      - 17.9
@@ -260,9 +264,9 @@ Tank offset from ring mismatch
     ring-to-ring mismatch of 0.5 %.
 
 Area
-    Not drawn. The devices of the analog blocks take 0.036 mm2 by their drawn bodies (MIM
-    0.022 mm2, rppd 0.010 mm2, MOS gates 0.004 mm2), from ``python3 -m measure.area`` on the
-    schematic netlists of 921e210. The counter takes 17,900 um2 of standard cells, 1432 cells in
+    Not drawn. The devices of the analog blocks take 0.039 mm2 by their drawn bodies (MIM
+    0.022 mm2, rppd 0.011 mm2, MOS gates 0.005 mm2), from ``python3 -m measure.area`` on the
+    schematic netlists of 9d9d610. The counter takes 17,900 um2 of standard cells, 1432 cells in
     0.054 mm2 of core, after the stock flow (flow bench, CI run of 921e210). The MIM can sit
     above the devices, but the counter alone already takes more than half of the 0.03 mm2 budget
     of the macro.

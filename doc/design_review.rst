@@ -209,8 +209,8 @@ Smaller findings of the same review:
 - The two MIM devices between the tank nodes now face opposite ways, so each tank node carries one
   bottom plate.
 
-Corrections of the documents
-----------------------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,7 @@ Corrections of the documents
      - Q away from the 1 MHz code at tt marked unresolved, start-up level taken about 4 us
        after EN, test_exit stated with VTEST at OUTN's level
      - Datasheet and README corrected.
+   * - f0 at CODE 0 0.831 MHz at ff, 1.08 V, -40 C; CODE 127 1.517 MHz at ss, 1.32 V, 125 C.
+     - misses f0 rows inside the ranges
+     - Tail unit follows the PLL's fine bias.
+     - make crossed, seven crossings (document "Crossed corners"). Met.

@@ -624,3 +624,48 @@ passive model runs without loop delay, with a note, so its Q is the higher, its 
 longer, and f0 is compared as before. The three corners without the fault keep a positive delay
 and the same figures. On a patched copy the mended bench printed model_f0 28.2 % at fast, with
 no delay and Q 5.75 against the transistors' 5.64 (``signoff sim`` at fast, schematic).
+
+Tuning range at fast and cold, and slow and hot
+-----------------------------------------------
+With fast transistors at 1.08 V and -40 C (bcs passives) f0 at CODE 0 was 0.831 MHz, against
+at most 0.8, and with slow transistors at 1.32 V and 125 C (wcs) f0 at CODE 127 was 1.517 MHz,
+against at least 1.6 (tune at both crossings, commit f3f88e5, schematic). The top code also
+reached only 1.38 MHz at ss, 1.08 V and 125 C. The tail unit was IBIAS/34 at every corner, so
+f0 followed K_VCO alone. The kvco bench at the locked corners and the seven crossings gave
+K_VCO from 12.9 MHz/V (ff, 1.08 V, -40 C, bcs) to 4.5 MHz/V (ss, 1.08 V, 125 C, wcs), 2.85 to
+1. About 1.6 of that is temperature, 1.25 to 1.4 process and 1.2 to 1.3 the passives, mostly
+the MIM load of the ring taps.
+With C_T's own spread this asks for more than the 3.17 to 1 of f0 that 14 to 141 units give.
+
+The PLL raises the fine bias wherever the rings are slow, which is where K_VCO is low (vb 0.17 V
+at ff, 1.08 V, -40 C and 0.89 V at ss, 1.08 V, 125 C). Fix: the G_M's unit reference sums 6 units
+of IBIAS/34 and the current of a degenerated NMOS on vbs, so the unit follows the fine bias. The
+degenerated device was chosen over a copy of the fine share, whose current is highest at slow
+and cold where K_VCO is not lowest, and over a PTAT current, whose rppd makes it lowest at wcs
+passives where K_VCO is lowest. Its V_GS falls with temperature, which adds the missing slope.
+A fit of the unit against the kvco bench's K_VCO and vbs over the ten corners put both ends of
+the range about 8 % inside the limits with the unit within 10 % of IBIAS/34 at tt.
+
+Attempts, each with tune at the crossings that decide the range (schematic, sign-off options):
+
+- First cut, unit 0.165 uA at tt. The tail bench showed the DAC's PMOS copy in triode at
+  CODE 127 with the larger unit at ss, 1.08 V, 125 C (the unit 8 % low at the top code),
+  because the tail diode's V_GS lifted the cascode stack. The tails and their diode are twice
+  as wide and the PMOS half-tails twice as wide, which holds the unit within 2 % from CODE 0 to
+  127 at every crossing. With that, f0 spanned 0.536 to 0.667 MHz at CODE 0 and 1.743 to
+  2.195 MHz at CODE 127 over tt, slow, fast and the four crossings run. But q_max at tt read
+  25.2 against 15.8 before, and the code-scaled loss, fixed in rppd, does not grow with the
+  unit, so the unit at tt was brought back toward IBIAS/34.
+- Final (commit 9d9d610), unit 0.157 uA at tt: the PMOS copy carries 15 of 16 parts of the
+  reference, and a 0.5 us RC keeps vbs's ripple from the tails. A single 30 um copy against a
+  32 um diode gave 11 % more current, not 6 % less, so the ratio is set with m. The CI run of
+  9d9d610 printed f0 0.661, 0.601 and 0.633 MHz at CODE 0 and 2.087, 1.919 and 2.137 MHz at
+  CODE 127 at tt, slow and fast, and tune gave 0.535 and 1.710 MHz at ss, 1.08 V, 125 C and
+  0.528 and 1.793 MHz at ff, 1.08 V, 125 C. q_max read 21.0, 22.7 and 17.7 against 15.8, 14.9
+  and 11.2 before, but one ring-down at CODE 127 with the same kick and the sign-off options
+  read 20.1 on f3f88e5 and 21.4 on 9d9d610 at tt (scratch deck), so most of that rise is the
+  single fit's scatter.
+
+The unit no longer equals IBIAS/34 by design, so the tail row holds the DAC against its unit at
+CODE 19 with vbs at 0.35 and 0.7 VDD. Note that L from the test-mode counts needs the tail unit
+at that corner, which IBIAS alone no longer gives.

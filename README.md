@@ -13,7 +13,7 @@ tunes and rings down at every corner: the tuning range, lock, start-up, CMFB and
 swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
 own ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
-slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; test mode in CI; three
+slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; test mode in CI; four
 items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be met yet,
 because the sign-off integration does not resolve Q (see below). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
@@ -33,36 +33,36 @@ because the sign-off integration does not resolve Q (see below). The datasheet
             R_in                      tankn = OUTN
        CMFB (tbpf_cmfb): tank common mode held on V_R by a fixed-current trim pair
        PLL: replica ring + XOR against REF (tbpf_core) -> filter vb, vbs (tbpf_loop) -> fine share
-       bias (tbpf_bias): V_R, vrt, pull-up bias, G_M unit current from IBIAS
+       bias (tbpf_bias): V_R, vrt, pull-up bias, unit current from IBIAS
        test switch (tbpf_testsw): tankp <- VTEST, tankn <- vrt in test mode
        counter (rtl/tbpf_counter.sv): rising edges of each ring's five taps over 256 REF cycles
 ```
 
 ## Results
 
-Transistor figures are from the schematic and model figures from the real-number model, all in one `.ci/run` on a
-clean clone of commit 921e210 (`signoff run signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at
-0.25 ns steps). Its rows ended open as listed below, 22 of 28 items passed and the rest on signoff/pending. Its fault
-check failed, because at the fast corner the planted G_M swap made the model bench stop with an error instead of
-printing a figure, and an error is no catch; commit 8e0d398 mends the bench (design failures, "Model bench stopped
-on the G_M swap at fast"). On a clean clone of b538f27, `signoff run --only faults` printed model_f0 29.6, 28.6 and
-28.2 % under the swap, lock 8.5, 11.9 and 11.9 us under the filter fault and 24 failures under the window fault,
-but it was stopped before its clean rerun of the rows, which its verdict needs, had ended. The model column is the
-real-number model at tt from `make model-records` on that run's model parameters. "n.m." means that the bench ran
-but printed no figure for the row, with the reason on signoff/pending.
+Transistor figures are from the schematic and model figures from the real-number model. Commit 9d9d610 made the
+tail unit follow the PLL's fine bias (the document "Crossed corners"). The rows marked 9d9d610 are from the clean-clone
+`.ci/run` of that commit (`signoff run signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at
+0.25 ns steps), taken from its benches as they ended, before its verdict line. The other rows are from the clean-clone `.ci/run` of 921e210, before that change, whose rows
+ended with 22 of 28 items passed and the rest on signoff/pending. In that run the planted G_M swap made the model
+bench stop at fast, which commit 8e0d398 mends (design failures, "Model bench stopped on the G_M swap at fast"); on a
+clean clone of b538f27, `signoff run --only faults` printed model_f0 29.6, 28.6 and 28.2 % under the swap, lock 8.5,
+11.9 and 11.9 us under the filter fault and 24 failures under the window fault. The model column is the real-number
+model at tt from `make model-records` on the model parameters of 921e210. "n.m." means that the bench ran but printed
+no figure for the row, with the reason on signoff/pending.
 
 | Row | Limit | tt | slow | fast | model, tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0_low (MHz) | at most 0.8 | 0.635 | 0.560 | 0.624 | 0.635 | met |
-| f0_high (MHz) | at least 1.6 | 2.023 | 1.782 | 2.034 | 2.009 | met |
-| q_1mhz_typ | at least 10 | 11.1 | | | 11.9 (fitted) | met, not shown (see below) |
-| q_1mhz | at least 5 | 11.1 (CODE 20) | 10.9 (CODE 31) | 9.5 (CODE 22) | | met, not resolved at slow and fast (see below) |
-| q_max | at most 30, no oscillation | 15.8 | 14.9 | 11.2 | 32.3 | met, not resolved (see below) |
-| startup (us) | at most 20 | 2.76 | 2.98 | 1.99 | | met |
+| f0_low (MHz), 9d9d610 | at most 0.8 | 0.661 | 0.601 | 0.633 | 0.635 | met |
+| f0_high (MHz), 9d9d610 | at least 1.6 | 2.087 | 1.919 | 2.137 | 2.009 | met |
+| q_1mhz_typ, 9d9d610 | at least 10 | 10.0 | | | 11.9 (fitted) | met, not shown (see below) |
+| q_1mhz, 9d9d610 | at least 5 | 10.0 (CODE 18) | 13.7 (CODE 25) | 8.2 (CODE 21) | | met, not resolved at slow and fast (see below) |
+| q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met, not resolved (see below) |
+| startup (us), 9d9d610 | at most 20 | 3.34 | 3.90 | 2.42 | | met |
 | lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | | met |
 | settle (us), model | at most 40 | 19.7 | 17.9 | 15.2 | | met |
 | cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | | met |
-| power (uW) | at most 400 | 308.7 | | | | met |
+| power (uW), 9d9d610 | at most 400 | 329.1 | | | | met |
 | bandpass_typ (dB) | at least 20 | 26.0 | | | | met |
 | bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | | open |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
@@ -94,18 +94,24 @@ The planted PLL filter fault is caught by the row lock and the counter's window 
 run. The G_M swap moved model_f0 to 29.6 and 28.6 % at tt and slow in that run, and to 28.2 % at fast in a run of
 the mended bench on a patched copy. Every Q is fitted over the same band of tank swing, 40 to 20 mV. At 0.25 ns
 steps a single fit moves by about 8 % with the kick's timing against REF, and runs made for the design review
-(section "Review of the second landing") on the same circuit read Q at tt, CODE 20 between 9.4 and 10.9 at 0.1 and
-0.05 ns steps, below the 11.1 printed here (q_accuracy on signoff/pending). At slow and fast, finer integration
+(section "Review of the second landing") on the circuit of 7d11603 read Q at tt, CODE 20 between 9.4 and 10.9 at 0.1 and
+0.05 ns steps, below the 11.1 that the CI run of 921e210 printed there (q_accuracy on signoff/pending). The CI run
+of 9d9d610 printed 10.0 at CODE 18. Its q_max rose at every corner (15.8, 14.9 and 11.2 before), but one ring-down
+at CODE 127 with the same kick and the sign-off options (a scratch deck, schematic) read 20.1 on f3f88e5 and 21.4 on
+9d9d610 at tt, so most of that rise is the single fit's scatter and not the circuit. At slow and fast, finer integration
 moves Q by far more than 10 %, so Q at 1 MHz there and the highest Q at every corner are not resolved and should
-not be used to size the channel's bandwidth or settling. The bandpass bench found Q 14.7 at CODE 23 (f0 1.039 MHz)
-against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with the ripple kept from
+not be used to size the channel's bandwidth or settling. In the CI run of 921e210 the bandpass bench found Q 14.7 at
+CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with the ripple kept from
 every block the deck still gave 7.4 dB at tt (design failures, "Supply bench reads its own ringing").
 
-Crossed corners (the document "Crossed corners", `make crossed`, outside CI): at ff, 1.08 V and 125 C the PLL does not lock, and at
-ss, 1.08 V and 125 C the top of the tuning range is 1.38 MHz; both are on signoff/pending.
+Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of 9d9d610): with the tail unit
+following the PLL's fine bias the codes span 0.553 to 1.835 MHz at ff, 1.08 V, -40 C, 0.592 to 1.899 MHz at ss, 1.32 V,
+125 C and 0.535 to 1.710 MHz at ss, 1.08 V, 125 C. At ff, 1.08 V and 125 C the PLL still does not lock, at ss, 1.08 V and
+125 C the tune bench's lock check runs out of record before the first kick, and tune has not been rerun at three
+crossings; all are on signoff/pending.
 
 Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
-slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit within 3 % of IBIAS/34 at CODE 0, 19 and 127.
+slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0 and 127 within 3 % of its value at CODE 19.
 
 ### Simulation budget
 
@@ -145,7 +151,7 @@ minutes). testmode runs outside CI.
 | REF | input | 16 MHz CMOS reference |
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
-| CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x IBIAS/34 |
+| CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x I_u, where the unit I_u follows the PLL's fine bias so that K_VCO I_u holds over the corners |
 | TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for over 100 ns and restarts about a quarter period after ring P. With VTEST away from OUTN's level as TEST falls, the tank rings down from the difference it held |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
@@ -161,7 +167,7 @@ is logic and is simulated through ngspice's d_cosim.
 unit tests and then `signoff run` on each configuration in signoff/. `make blocks` runs the block benches of
 "Block measurements for the budgets" at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
 because one run takes 42 us of the whole circuit with the counter in d_cosim. `make crossed` runs each block's
-shortest bench at the five crossed corners of "Crossed corners", also outside CI.
+shortest bench at the seven crossed corners of "Crossed corners", also outside CI.
 
 `make model-bench` runs the model bench at each corner into build/signoff/model_CORNER, and `make model-records`
 then runs the model's long records on those parameters (f0 and Q over every code, PWM spurs, gain against
