@@ -149,12 +149,12 @@ both commits. The right-hand column gives the specification's limit where it has
      - 7.54
      -
      - schematic, model bench
-   * - Tail unit current (uA), IBIAS/34 = 0.147
-     - 0.146
-     - 0.144
-     - 0.147
+   * - Tail unit current (uA), at the fine bias in lock
+     - 0.157
+     - 0.166
+     - 0.156
      -
-     - schematic, model bench
+     - schematic, model bench, 9d9d610
    * - Power at CODE 127, counter idle (uW)
      - 329
      - 288
@@ -174,17 +174,17 @@ both commits. The right-hand column gives the specification's limit where it has
      - at most 20
      - schematic, tune, 9d9d610
    * - Output settled to 2 % from EN (us)
-     - 19.7
-     - 17.9
-     - 15.2
+     - 19.9
+     - 22.5
+     - 12.3
      - at most 40
-     - model, model bench
+     - model, model bench, 9d9d610
    * - Model f0 against the transistors (%)
-     - 0.19
-     - 0.49
-     - 1.48
+     - 0.38
+     - 0.71
+     - 1.04
      - at most 5
-     - model bench
+     - model bench, 9d9d610
    * - CMFB phase margin (degrees)
      - 76.3
      - 74.8

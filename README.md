@@ -60,7 +60,7 @@ no figure for the row, with the reason on signoff/pending.
 | q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met, not resolved (see below) |
 | startup (us), 9d9d610 | at most 20 | 3.34 | 3.90 | 2.42 | | met |
 | lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | | met |
-| settle (us), model | at most 40 | 19.7 | 17.9 | 15.2 | | met |
+| settle (us), model, 9d9d610 | at most 40 | 19.9 | 22.5 | 12.3 | | met |
 | cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | | met |
 | power (uW), 9d9d610 | at most 400 | 329.1 | | | | met |
 | bandpass_typ (dB) | at least 20 | 26.0 | | | | met |
@@ -68,15 +68,15 @@ no figure for the row, with the reason on signoff/pending.
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
 | psr (dB), 3 samples a corner | at least 20 | 6.6, 7.9, 13.7 | 5.5, 30.4, 4.8 | 3.4, 14.4, 6.8 | | open (bench floor) |
 | l_count | at most 10 % | testmode outside CI | | | | open |
-| model_f0 (%) | at most 5 | 0.19 | 0.49 | 1.48 | | met |
+| model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | slack_slow, slack_fast (ns) | at least 0 | 0.278, 0.118 | | | | met |
 
-The model's f0 is compared at the code nearest 1 MHz of each corner (CODE 20, 30 and 20), where the transistor
-ring-down of the model bench gives 0.9935, 1.0006 and 0.9797 MHz. The model takes its loop delay from that ring-down's
-Q, so its Q there is fitted, and away from that code it is no prediction: at CODE 127 it reads 32.3 against the tune
-bench's 15.8 (model_q_codes on signoff/pending). The counter and flow figures are from the counter's bench in Icarus
+The model's f0 is compared at the code nearest 1 MHz of each corner (CODE 18, 24 and 18 in the CI run of 9d9d610),
+where the transistor ring-down of the model bench gives 1.0014, 0.9873 and 0.9851 MHz. The model takes its loop delay
+from that ring-down's Q, so its Q there is fitted, and away from that code it is no prediction: at CODE 127 it read
+32.3 against the tune bench's 15.8 in the CI run of 921e210 (model_q_codes on signoff/pending). The counter and flow figures are from the counter's bench in Icarus
 and Verilator on the model and from the stock OpenROAD flow (doc/counter.rst).
 
 The project's own rows from the design review of the first cut:
