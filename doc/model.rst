@@ -66,33 +66,33 @@ Parameters
 
 The model bench extracts every parameter below at each corner from block benches of the same
 run, and leaves them in its run folder (tbpf_model_params.svh and model_parameters.json). The
-figures are from ``signoff sim signoff/tbpf.toml model --corner C --out build/signoff/model_C``
-on the schematic, and the model bench of the clean-clone CI run of 921e210 printed the same
-figures at every corner. The filter time constants, the late and arm delays, the test switch and the
+figures are from the model bench of the clean-clone CI run of 9d9d610 on the schematic, in which
+the tail unit follows the PLL's fine bias. The long records below were made on the parameters of
+921e210, whose rings, PLL and tank were the same and whose unit was IBIAS/34. The filter time constants, the late and arm delays, the test switch and the
 CMFB stand-in are design values from the cells and are not extracted.
 
-====================  ======================================  ==========  ================  ================  ================
-Parameter             Meaning                                 Bench       tt                slow              fast
-====================  ======================================  ==========  ================  ================  ================
-V_R                   control level of the rings              model_ring  0.497 V           0.530 V           0.472 V
-F_RING_HZ             replica locked to REF                   model_ring  16.00 MHz         16.01 MHz         16.00 MHz
-K_VCO_P, K_VCO_N      each ring, from the rings driven apart  model_ring  8.33 MHz/V        7.17 MHz/V        7.54 MHz/V
-RING_OFFSET_HZ        ring P less ring N at equal control     model_ring  0.03 kHz          -0.77 kHz         -2.30 kHz
-K_B_HZ                fine share, from a 1 MHz REF step       model_ring  12.74 MHz/V       14.26 MHz/V       9.33 MHz/V
-VB_LOCK               vb at lock                              model_ring  0.577 V           0.758 V           0.437 V
-TAU_BIAS_S            bias start after EN                     model_ring  0.48 us           0.65 us           0.32 us
-I_UNIT_A              tail unit at CODE 0                     model_tank  0.1462 uA         0.1445 uA         0.1475 uA
-I_UNIT_TOP_A          tail unit at CODE 127                   model_tank  0.1454 uA         0.1427 uA         0.1469 uA
-C_DIFF_F              C_T with the pin loads at CODE 0        model_tank  10.64 pF          11.61 pF          9.66 pF
-C_BIT3_F to C_BIT6_F  C_T added by CODE bits 3 to 6           model_tank  -0.03 to 0.03 pF  -0.03 to 0.04 pF  -0.04 to 0.04 pF
-R_IN_OHM              each input resistor                     model_tank  133.0 kOhm        144.9 kOhm        122.2 kOhm
-G_FIXED_S             between the nodes at CODE 0             model_tank  4.69 uS           4.49 uS           5.03 uS
-G_BIT3_S              loss added by CODE bit 3                model_tank  0.64 uS           0.70 uS           0.57 uS
-G_BIT4_S              loss added by CODE bit 4                model_tank  1.63 uS           1.64 uS           1.54 uS
-G_BIT5_S              loss added by CODE bit 5                model_tank  4.07 uS           3.67 uS           4.01 uS
-G_BIT6_S              loss added by CODE bit 6                model_tank  7.91 uS           6.38 uS           8.07 uS
-TAU_LOOP_S            loop delay, from the net loss           ring-down   10.36 ns          5.91 ns           10.57 ns
-====================  ======================================  ==========  ================  ================  ================
+====================  ======================================  ==========  ==================  ==================  ==================
+Parameter             Meaning                                 Bench       tt                  slow                fast
+====================  ======================================  ==========  ==================  ==================  ==================
+V_R                   control level of the rings              model_ring  0.497 V             0.530 V             0.472 V
+F_RING_HZ             replica locked to REF                   model_ring  16.00 MHz           16.01 MHz           16.00 MHz
+K_VCO_P, K_VCO_N      each ring, from the rings driven apart  model_ring  8.33 MHz/V          7.17 MHz/V          7.54 MHz/V
+RING_OFFSET_HZ        ring P less ring N at equal control     model_ring  0.03 kHz            -0.77 kHz           -2.30 kHz
+K_B_HZ                fine share, from a 1 MHz REF step       model_ring  12.74 MHz/V         14.26 MHz/V         9.33 MHz/V
+VB_LOCK               vb at lock                              model_ring  0.577 V             0.758 V             0.437 V
+TAU_BIAS_S            bias start after EN                     model_ring  0.48 us             0.65 us             0.32 us
+I_UNIT_A              tail unit at CODE 0                     model_tank  0.1573 uA           0.1667 uA           0.1569 uA
+I_UNIT_TOP_A          tail unit at CODE 127                   model_tank  0.1565 uA           0.1651 uA           0.1587 uA
+C_DIFF_F              C_T with the pin loads at CODE 0        model_tank  10.64 pF            11.61 pF            9.66 pF
+C_BIT3_F to C_BIT6_F  C_T added by CODE bits 3 to 6           model_tank  -0.03 to 0.01 pF    -0.03 to -0.01 pF   -0.03 to 0.04 pF
+R_IN_OHM              each input resistor                     model_tank  133.0 kOhm          144.9 kOhm          122.2 kOhm
+G_FIXED_S             between the nodes at CODE 0             model_tank  4.86 uS             4.47 uS             5.55 uS
+G_BIT3_S              loss added by CODE bit 3                model_tank  0.69 uS             0.61 uS             0.80 uS
+G_BIT4_S              loss added by CODE bit 4                model_tank  1.74 uS             1.53 uS             1.98 uS
+G_BIT5_S              loss added by CODE bit 5                model_tank  4.28 uS             3.50 uS             4.80 uS
+G_BIT6_S              loss added by CODE bit 6                model_tank  8.43 uS             6.28 uS             9.37 uS
+TAU_LOOP_S            loop delay, from the net loss           ring-down   10.73 ns            9.94 ns             8.53 ns
+====================  ======================================  ==========  ==================  ==================  ==================
 
 We take K_VCO from the difference of the two rings only, and give both rings that value. The
 bias of the signal rings still drifts when the windows open, most at the slow corner, and the
