@@ -132,11 +132,11 @@ both commits. The right-hand column gives the specification's limit where it has
      -
      - model, gain against amplitude
    * - Supply rejection, 1 MHz ripple, 3 mismatch samples (dB)
-     - 6.6, 7.9, 13.7
-     - 5.5, 30.4, 4.8
-     - 3.4, 14.4, 6.8
+     - 2.4, 5.2, -1.5
+     - 4.8, 5.6, 6.1
+     - 4.8, 9.1, 4.6
      - at least 20
-     - schematic, supply; the bench's floor, see below
+     - schematic, supply, 9d9d610; the bench's floor, see below
    * - Tank offset from ring mismatch (mV)
      - not measured
      - not measured
@@ -250,7 +250,9 @@ Q and the integration
 Supply rejection
     The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
     start-up, the code change and the find kick cannot be told from the 1 MHz response in its
-    window, and with every block on a ripple-free supply the same deck still read 7.4 dB at tt.
+    window. With every block on a ripple-free supply the same deck read 7.4 dB at tt (an older
+    run), and in the CI run of 9d9d610 the tank held 12.74 mV of 1 MHz at tt, sample 3, with the
+    ripple and 12.86 mV with the ripple set to zero in the same deck and sample.
     Antiphase twin runs at 0.05 ns made for the design review read about 10 dB at tt (mismatch
     sample 1), and the response grew with the ripple, so supply rejection is likely a real miss of
     the 20 dB that the specification asks for, and not only a bench floor.

@@ -610,6 +610,10 @@ from the find kick and the code change, a few mV at an f0 within 2 % of 1 MHz, c
 from a 1 MHz tone over four cycles. The psr figures of the CI runs so far are this floor, not
 the circuit's supply rejection.
 
+In the CI run of 9d9d610 at tt, sample 3, the tank held 12.74 mV of 1 MHz in the bench's window,
+and 12.86 mV when the same deck and sample ran again with the ripple set to zero (ngspice on the
+deck that run wrote), so that figure, -1.5 dB, is the floor alone.
+
 Not fixed yet: the leak must be read against a ripple-free twin of the same run, or with the
 ringing gone. psr stays on the pending list with this reason.
 

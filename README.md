@@ -66,7 +66,7 @@ no figure for the row, with the reason on signoff/pending.
 | bandpass_typ (dB) | at least 20 | 26.0 | | | | met |
 | bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | | open |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
-| psr (dB), 3 samples a corner | at least 20 | 6.6, 7.9, 13.7 | 5.5, 30.4, 4.8 | 3.4, 14.4, 6.8 | | open (bench floor) |
+| psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
 | l_count | at most 10 % | testmode outside CI | | | | open |
 | model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
@@ -101,8 +101,9 @@ at CODE 127 with the same kick and the sign-off options (a scratch deck, schemat
 9d9d610 at tt, so most of that rise is the single fit's scatter and not the circuit. At slow and fast, finer integration
 moves Q by far more than 10 %, so Q at 1 MHz there and the highest Q at every corner are not resolved and should
 not be used to size the channel's bandwidth or settling. In the CI run of 921e210 the bandpass bench found Q 14.7 at
-CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: with the ripple kept from
-every block the deck still gave 7.4 dB at tt (design failures, "Supply bench reads its own ringing").
+CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: in the CI run of 9d9d610 at tt, sample 3, the tank held
+12.74 mV of 1 MHz in the bench's window, and 12.86 mV when the same deck and sample ran with the ripple set to zero
+(design failures, "Supply bench reads its own ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of 9d9d610): with the tail unit
 following the PLL's fine bias the codes span 0.553 to 1.835 MHz at ff, 1.08 V, -40 C, 0.592 to 1.899 MHz at ss, 1.32 V,
