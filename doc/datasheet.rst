@@ -108,17 +108,17 @@ both commits. The right-hand column gives the specification's limit where it has
      - at most 30
      - schematic, tune, 9d9d610; not resolved, see below
    * - Passband gain at f0, source to tank (dB)
-     - -2.9
-     - not measured
+     - -3.2
+     - -4.8
      - -5.4
      -
-     - schematic, bandpass
+     - schematic, bandpass, 9d9d610
    * - Gain at f0 over gain at 2 f0 (dB)
-     - 26.0
-     - not measured
-     - 20.7
+     - 25.8
+     - 25.4
+     - 21.4
      - at least 20 at tt, 15 at every corner
-     - schematic, bandpass
+     - schematic, bandpass, 9d9d610
    * - 1 dB compression, peak differential at the tank (mV)
      - not measured
      - not measured
@@ -186,11 +186,11 @@ both commits. The right-hand column gives the specification's limit where it has
      - at most 5
      - model bench, 9d9d610
    * - CMFB phase margin (degrees)
-     - 76.3
-     - 74.8
-     - 73.7
+     - 77.0
+     - 75.6
+     - 74.1
      - at least 45
-     - schematic, cmfb
+     - schematic, cmfb, 9d9d610
    * - Area (mm2)
      - not drawn
      -

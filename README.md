@@ -9,11 +9,10 @@ reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and 
 
 This is the first transistor cut with the repairs of its design review, its real-number model and the test-mode
 counter's bench and flow. Nothing is drawn yet, so every transistor figure below is from the schematic. The tank
-tunes and rings down at every corner: the tuning range, lock, start-up, CMFB and power rows are met, and so are the
+tunes and rings down at every corner: the tuning range, lock, start-up, CMFB, bandpass and power rows are met, and so are the
 swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
-own ringing; the compression point, whose bench does not yet trust its small-signal reference; the bandpass row at
-slow, where the start-up ring is still there at the main kick; the pull at 1 mV at slow; test mode in CI; four
+own ringing; the compression point, whose bench does not yet trust its small-signal reference; the pull at 1 mV at slow; test mode in CI; four
 items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be met yet,
 because the sign-off integration does not resolve Q (see below). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
@@ -59,12 +58,12 @@ no figure for the row, with the reason on signoff/pending.
 | q_1mhz, 9d9d610 | at least 5 | 10.0 (CODE 18) | 13.7 (CODE 25) | 8.2 (CODE 21) | | met, not resolved at slow and fast (see below) |
 | q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met, not resolved (see below) |
 | startup (us), 9d9d610 | at most 20 | 3.34 | 3.90 | 2.42 | | met |
-| lock (us) | at most 10 | 1.48 | 1.80 | 1.28 | | met |
+| lock (us), 9d9d610 | at most 10 | 1.48 | 1.80 | 1.28 | | met |
 | settle (us), model, 9d9d610 | at most 40 | 19.9 | 22.5 | 12.3 | | met |
-| cmfb_pm (deg) | at least 45 | 76.3 | 74.8 | 73.7 | | met |
+| cmfb_pm (deg), 9d9d610 | at least 45 | 77.0 | 75.6 | 74.1 | | met |
 | power (uW), 9d9d610 | at most 400 | 329.1 | | | | met |
-| bandpass_typ (dB) | at least 20 | 26.0 | | | | met |
-| bandpass (dB) | at least 15 | 26.0 | n.m. | 20.7 | | open |
+| bandpass_typ (dB), 9d9d610 | at least 20 | 25.8 | | | | met |
+| bandpass (dB), 9d9d610 | at least 15 | 25.8 | 25.4 | 21.4 | | met |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
 | psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
 | l_count | at most 10 % | testmode outside CI | | | | open |
