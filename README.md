@@ -84,10 +84,10 @@ The project's own rows from the design review of the first cut:
 | --- | --- | --- | --- | --- | --- |
 | pull_small (%) | at most 10 | 2.3 | 15.8 | 0.3 | open |
 | pull_step (%) | at most 10 | 0.5 | 1.3 | 0.5 | met |
-| tail_unit (%) | at most 3 | 1.11 | 2.93 | 0.28 | met |
-| cm_startup (mV) | at most 100 | 0.30 | 0.21 | 3.67 | met |
-| cmfb_static (mV) | at most 5 | 0.30 | 0.69 | 0.30 | met |
-| test_exit (mV) | at most 50 | 12.7 (7.5 at CODE 19), with VTEST at OUTN's level as TEST falls | | | met |
+| tail_unit (%), 9d9d610 | at most 3 | 0.54 | 0.64 | 1.87 | met |
+| cm_startup (mV), 9d9d610 | at most 100 | 0.29 | 0.19 | 5.12 | met |
+| cmfb_static (mV), 9d9d610 | at most 5 | 0.30 | 0.64 | 0.29 | met |
+| test_exit (mV), 9d9d610 | at most 50 | 20.2 (6.4 at CODE 19), with VTEST at OUTN's level as TEST falls | | | met |
 
 The planted PLL filter fault is caught by the row lock and the counter's window fault by counter_bench in the same
 run. The G_M swap moved model_f0 to 29.6 and 28.6 % at tt and slow in that run, and to 28.2 % at fast in a run of
