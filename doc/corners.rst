@@ -5,10 +5,11 @@ The specification's ranges allow corners between the three locked ones. Each blo
 bench runs once at seven crossings, outside CI, with ``make crossed`` (benches/crossed.toml, which
 adds these corners to signoff/tbpf.toml): tail for the G_M's DAC, cmfb, pll for the core, loop
 and bias, and tune for the tank, the G_M cells and the whole circuit. All figures are schematic,
-from runs of commit 9d9d610 on 2026-12-21, trapezoidal rule, whole-circuit decks at 0.25 ns.
-At fast_cold_low and slow_hot_high the tune deck that ``signoff sim`` wrote was run by ngspice
-itself, because the bench's 45-minute time-out ended it on a loaded machine, and its post ran on
-the record.
+from runs of commit 9d9d610 (tune at slow_cold_high, slow_mos_fast_passives and
+fast_mos_slow_passives on 2026-12-22, the rest on 2026-12-21), trapezoidal rule, whole-circuit
+decks at 0.25 ns. At fast_cold_low and slow_hot_high the tune deck that ``signoff sim`` wrote was
+run by ngspice itself, because the bench's 45-minute time-out ended it on a loaded machine, and
+its post ran on the record.
 
 ================================  =======  ====  =====  ==========================================
 crossing                          process  VDD   temp   passives (rppd, cap_cmim, hbt)
@@ -27,23 +28,17 @@ Figures that the rows of the specification and of the project bound:
 ==========================  ==============  ============  ============  ======================  ======================  =============  =============
 figure                      slow_cold_high  slow_hot_low  fast_hot_low  slow_mos_fast_passives  fast_mos_slow_passives  fast_cold_low  slow_hot_high
 ==========================  ==============  ============  ============  ======================  ======================  =============  =============
-f0 at CODE 0 (MHz)          not run         0.535         0.528         not run                 not run                 0.553          0.592
-f0 at CODE 127 (MHz)        not run         1.710         1.793         not run                 not run                 1.835          1.899
-code nearest 1 MHz          not run         36            33            not run                 not run                 33             26
-Q there                     not run         13.0          7.3           not run                 not run                 7.8            16.8
-Q at CODE 127               not run         19.8          11.3          not run                 not run                 11.5           25.6
+f0 at CODE 0 (MHz)          0.636           0.535         0.528         0.668                   0.605                   0.553          0.592
+f0 at CODE 127 (MHz)        2.023           1.710         1.793         2.137                   2.004                   1.835          1.899
+code nearest 1 MHz          21              36            33            17                      23                      33             26
+Q there                     13.6            13.0          7.3           6.7                     17.4                    7.8            16.8
+Q at CODE 127               24.5            19.8          11.3          15.5                    22.9                    11.5           25.6
 lock (us), pll              1.79            2.61          11.90         1.54                    1.60                    1.22           1.99
-start-up (us), tune         not run         20.1          20.1          not run                 not run                 3.3            3.4
+start-up (us), tune         3.3             20.1          20.1          3.6                     2.8                     3.3            3.4
 CMFB phase margin (deg)     74.7            77.2          73.6          76.1                    77.8                    75.2           77.5
 CMFB static error (mV)      0.39            0.52          0.28          0.69                    0.33                    0.32           0.27
 tail unit error (%)         0.49            1.84          2.03          0.74                    1.98                    0.68           1.56
 ==========================  ==============  ============  ============  ======================  ======================  =============  =============
-
-The tune runs at slow_cold_high, slow_mos_fast_passives and fast_mos_slow_passives were stopped to
-leave the machine to the CI run and are not recorded for 9d9d610. Their tail units at the fine
-bias that the kvco bench found there are 1.24, 0.91 and 1.35 times IBIAS/34 (tail deck, schematic),
-and at commit 171a20d, with the unit at IBIAS/34, their range was 0.563 to 1.810, up to 2.194 and
-0.511 to 1.707 MHz. These are on signoff/pending (crossed_tune_rerun).
 
 The tail unit follows the PLL's fine bias vbs, which the PLL sets from 0.17 V at fast_cold_low
 to 0.94 V at slow_hot_high, so the tuning range holds where K_VCO alone spans 2.85 to 1 (the
@@ -64,12 +59,10 @@ What fails:
   REF ends at 2.78 us, which leaves 19 locked periods before the first kick at 4 us, and the tune
   bench asks for 20 there. The pll bench gives lock at 2.61 us at this crossing. Listed on
   signoff/pending (crossed_slow_hot_low).
-- **slow_mos_fast_passives: the lowest code's ring-down was not fitted** at commit 171a20d,
-  because the record held fewer than three cycles of it within the band (the tune bench's
-  window, not the circuit). Not rerun on 9d9d610. Listed (crossed_low_code_window).
 
-The highest Q at slow_hot_high, 25.6 at CODE 127, is within the row's 30 but is the
-sign-off integration's figure, which does not resolve the top code's Q (the datasheet, "Q and
-the integration").
+The highest Q at slow_hot_high, 25.6 at CODE 127, and at slow_cold_high, 24.5, is within the
+row's 30, and the lowest Q at the code nearest 1 MHz, 6.7 at slow_mos_fast_passives, is above
+the row's 5. Both are the sign-off integration's figures, which do not resolve Q (the datasheet,
+"Q and the integration").
 
 Nothing else that was run missed a bound. The locked corners are unchanged.

@@ -105,10 +105,10 @@ CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures
 (design failures, "Supply bench reads its own ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of 9d9d610): with the tail unit
-following the PLL's fine bias the codes span 0.553 to 1.835 MHz at ff, 1.08 V, -40 C, 0.592 to 1.899 MHz at ss, 1.32 V,
-125 C and 0.535 to 1.710 MHz at ss, 1.08 V, 125 C. At ff, 1.08 V and 125 C the PLL still does not lock, at ss, 1.08 V and
-125 C the tune bench's lock check runs out of record before the first kick, and tune has not been rerun at three
-crossings; all are on signoff/pending.
+following the PLL's fine bias the codes span 0.8 to 1.6 MHz at all seven crossings, from 0.535 to 1.710 MHz at ss,
+1.08 V, 125 C to 0.553 to 1.835 MHz at ff, 1.08 V, -40 C and 0.668 to 2.137 MHz at ss, 1.08 V, -40 C with fast
+passives. At ff, 1.08 V and 125 C the PLL still does not lock, and at ss, 1.08 V and 125 C the tune bench's lock check
+runs out of record before the first kick; both are on signoff/pending.
 
 Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
 slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0 and 127 within 3 % of its value at CODE 19.
