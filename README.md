@@ -116,27 +116,27 @@ slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0 and 127
 ### Simulation budget
 
 The budget is a count: at most 7 million Newton iterations in one `signoff run`, core-only benches counted at half,
-faults included. The `.ci/run` of 921e210 above took 8.24 million iterations, 7.11 million counted, which is 1.6 %
-over (cpu_budget on signoff/pending), and 391 us of whole-circuit time. The model bench with its fault's rerun took
-0.83 million of them. On that day the machine ran about 2.7 times slower per CPU-second than for the previous
-README's table (tune at tt 1162 against 425 CPU-s for the same deck), so the run took 76 minutes, 73 of them in
-`signoff run` (58 for the rows, 15 for the faults), and 439 CPU-minutes of ngspice analysis on eight cores.
-Iterations and time points come from `rusage all` in each deck.
+faults included. The clean-clone `.ci/run` of 9d9d610 took 7.71 million iterations, 6.59 million counted, in the
+benches that ended; compress at tt reached its 45-minute time-out and printed no count, and at the 0.47 million of
+its other corners the run would have counted about 7.06 million, 1 % over (cpu_budget on signoff/pending). That day
+the machine ran about 1.5 times slower per CPU-second than for the CI run of 921e210 (tune at tt 1706 against 1162
+CPU-s for a deck of the same length), and the run took 114 of CI's 120 minutes, with 645 CPU-minutes of ngspice
+analysis on eight cores besides the timed-out run. Iterations and time points come from `rusage all` in each deck.
 
 | Bench | Circuit | Simulated us a run | Runs | Time points a run | Newton iterations a run | Iterations a us | CPU s a run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tune | whole | 20.2 | 3 | 85,000 | 298,000 to 313,000 | 15,100 | 1123 to 1194 |
-| bandpass | whole | 14 | 3 | 59,000 | 206,000 to 214,000 | 15,000 | 707 to 758 |
-| supply | whole | 15.5 | 9 | 65,500 | 227,000 to 240,000 | 15,100 | 733 to 925 |
-| compress | whole | 30.8 | 3 | 130,000 | 454,000 to 483,000 | 15,300 | 1721 to 1845 |
-| testexit | whole | 12.5 | 1 | 52,600 | 188,000 | 15,100 | 643 |
-| pull | core, loop, bias; 0.2 ns steps | 24 | 3 | 125,000 | 413,000 to 435,000 | 17,800 | 874 to 933 |
-| pll | core, loop, bias; 0.5 ns steps | 12 | 3 | 28,000 | 118,000 to 128,000 | 10,300 | 238 to 273 |
-| pll, planted fault | core, loop, bias | 12 | 3 | 28,000 | 123,000 to 129,000 | 10,500 | 208 to 276 |
-| model: ring | core, loop, bias; 0.5 ns steps | 4.3 | 3 | 8,600 | 38,000 to 40,000 | 9,000 | 63 to 76 |
-| model: tank and tail | tank, G_M, CMFB, bias, core at rest; 10 ns steps | 36 | 3 | 3,700 | 7,800 to 8,400 | 230 | 27 to 29 |
-| model: ring-down | whole | 7.4 | 3 | 31,000 | 110,000 | 14,900 | 363 to 370 |
-| model, planted fault | as the model | | 3 | | 157,000 a corner | | |
+| tune | whole | 20.2 | 3 | 85,000 | 297,000 to 311,000 | 15,100 | 1706 to 1868 |
+| bandpass | whole | 14 | 3 | 59,000 | 205,000 to 212,000 | 14,900 | 1144 to 1213 |
+| supply | whole | 15.5 | 9 | 65,500 | 227,000 to 237,000 | 15,000 | 1208 to 1642 |
+| compress | whole | 30.8 | 2 of 3 | 130,000 | 455,000 to 480,000 | 15,200 | 2359 to 2660 |
+| testexit | whole | 12.5 | 1 | 52,700 | 186,000 | 14,900 | 899 |
+| pull | core, loop, bias; 0.2 ns steps | 24 | 3 | 125,000 | 413,000 to 435,000 | 17,800 | 1211 to 1238 |
+| pll | core, loop, bias; 0.5 ns steps | 12 | 3 | 28,000 | 118,000 to 128,000 | 10,300 | 544 to 619 |
+| pll, planted fault | core, loop, bias | 12 | 3 | 28,000 | 122,000 to 129,000 | 10,400 | 338 to 357 |
+| model: ring | core, loop, bias; 0.5 ns steps | 4.3 | 3 | 8,600 | 37,000 to 40,000 | 9,000 | 173 to 205 |
+| model: tank and tail | tank, G_M, CMFB, bias, core at rest; 10 ns steps | 36 | 3 | 3,700 | 7,600 to 7,700 | 210 | 72 to 84 |
+| model: ring-down | whole | 7.4 | 3 | 31,000 | 107,000 to 109,000 | 14,700 | 583 to 634 |
+| model, planted fault | as the model | | 3 | | 154,000 a corner | | |
 
 cmfb and tail (.ac and .op) take a few seconds, and the logic bench and the flow run no ngspice (about 1 and 3
 minutes). testmode runs outside CI.
