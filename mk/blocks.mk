@@ -27,3 +27,22 @@ crossed: cosim
 	@for corner in $(CROSSED_CORNERS); do \
 		$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --out build/signoff/crossed_$$corner || exit 1; \
 	done
+
+# INTEGRATION LADDER
+# Outside CI. The ringdown bench at each rung and kick phase, at the codes nearest 1 MHz that tune
+# found in the CI run of 9d9d610 and at both ends. Results in doc/accuracy.rst with the run.
+ACCURACY_CORNERS := tt slow fast
+ACCURACY_CODES_tt := 0,18,127
+ACCURACY_CODES_slow := 0,25,127
+ACCURACY_CODES_fast := 0,21,127
+ACCURACY_RUNGS := 0,1,2
+ACCURACY_PHASES := 0,1,2,3
+ACCURACY_JOBS := 4
+
+.PHONY: accuracy $(ACCURACY_CORNERS:%=accuracy-%)
+accuracy: $(ACCURACY_CORNERS:%=accuracy-%)
+	$(PYTHON) benches/accuracy.py $(ACCURACY_CORNERS:%=build/signoff/accuracy_%)
+
+$(ACCURACY_CORNERS:%=accuracy-%): accuracy-%:
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner $* -j $(ACCURACY_JOBS) --at code=$(ACCURACY_CODES_$*) \
+		--at rung=$(ACCURACY_RUNGS) --at phase=$(ACCURACY_PHASES) --out build/signoff/accuracy_$*
