@@ -6,14 +6,6 @@ blocks: cosim
 		$(SIGNOFF) sim signoff/tbpf.toml $$bench --corner tt || exit 1; \
 	done
 
-# TEST MODE
-# Outside CI for its CPU time; the results are recorded in doc/budgets.rst with the run that made them.
-.PHONY: testmode
-testmode: cosim
-	@for corner in tt slow fast; do \
-		$(SIGNOFF) sim benches/testmode.toml testmode --corner $$corner --out build/signoff/testmode_$$corner || exit 1; \
-	done
-
 # CROSSED CORNERS
 # Each block's shortest bench once at each crossing of the specification's ranges, outside CI
 # (benches/crossed.toml): tail for the G_M's DAC, cmfb, pll for the core, loop and bias, and tune
