@@ -673,3 +673,53 @@ Attempts, each with tune at the crossings that decide the range (schematic, sign
 The unit no longer equals IBIAS/34 by design, so the tail row holds the DAC against its unit at
 CODE 19 with vbs at 0.35 and 0.7 VDD. Note that L from the test-mode counts needs the tail unit
 at that corner, which IBIAS alone no longer gives.
+
+Signal rings follow the supply
+------------------------------
+The ring supply bench (ringsupply: bias, core and loop with the PLL closed, 20 mVpp at 1 MHz on
+VDD through 1 Ohm) read the two signal rings 106.7 kHz/V apart without mismatch, against the
+plan's 20 kHz/V for their difference. Each ring moved by about 6 MHz/V, falling as VDD rises,
+and the replica by 0.1 to 0.4 MHz/V.
+
+Most of the nominal difference was an asymmetry. Ring P's first stage had its enable gate, which
+is in series with the pull-down, on the EN pin, while ring N's had it on enn from logic on vdd.
+With EN following vdd in a scratch copy the difference fell to 21.1 kHz/V. On a patched core in
+which ring P's run comes from an inverter on vdd (runp), as ring N's does, it gave 31.6 kHz/V on
+the first bench and 2.7 kHz/V on the bench below. That patch is not in the circuit yet: it moves
+every whole-circuit figure, and it goes in with the next change to the core, with a CI run.
+
+The path was found in scratch copies of the deck on mismatch sample 2, holding one net of the
+signal rings clean at a time:
+
+=============================================  ==================  ================
+Held clean                                     S_f, P and N        Difference
+=============================================  ==================  ================
+nothing                                        6.36, 6.27 MHz/V    100.2 kHz/V
+vbs (the PLL's fine bias)                      6.37, 6.23 MHz/V    138.7 kHz/V
+the rings' own supply, pull-up V_SG unchanged  2.65, 2.67 MHz/V    70.7 kHz/V
+=============================================  ==================  ================
+
+With the PLL open (vb and vbs from bench sources) every ring, the replica included, moves by
+about 6.1 to 6.3 MHz/V, so the stage's own supply carries it. Which part of the stage carries it
+is not measured yet. The loop cancels it in the replica through vb, which carries 0.55 V of
+each volt of ripple, but the correction reaches the signal rings through the two 100 ns poles
+of vbs at 40 % of its size and about 90 degrees late. vr, the tank sources and the pull-up V_SG
+carry 13, 6 and 17 mV per volt of ripple, too little to matter. The stage's inverter PMOS (xup)
+at 3 um instead of 1 um raised the open-loop figure to 7.1 MHz/V.
+
+The bench first held both tank nodes on the same voltage. With mismatch the rings then ran up
+to 0.7 % apart and their beat, near 120 kHz, pulled both frequencies at its harmonics: mismatch
+sample 2 read 203 and 100 kHz/V in two runs of the same circuit, and 24 kHz/V with no ripple at
+all. The tank offset now follows the XOR duty through a slow loop, as the gyrator would hold it.
+On that bench at tt (schematic, signoff sim with three mismatch samples):
+
+======================  ================  ========  ========  ========
+Core                    Without mismatch  Sample 1  Sample 2  Sample 3
+======================  ================  ========  ========  ========
+as built, EN on ring P  116.1 kHz/V       94.4      142.5     113.7
+patched, runp           2.7 kHz/V         37.4      19.7      13.2
+======================  ================  ========  ========  ========
+
+The rest is open. It needs ring stages whose delay does not follow VDD, or a ring supply that
+does not. By estimate, an NMOS follower of the lv devices from a filtered reference leaves too
+little headroom for the rings at 1.08 V, since its V_GS with body effect is about 0.5 V.
