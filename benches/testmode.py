@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from measure import spice
 from measure.inductance import (error_pct, inductance_from_counts, inductance_from_steps,
                                 kvco_from_counts, tail_from_inductance)
 from measure.lock import rising_edges
@@ -49,44 +50,14 @@ def fail(message):
 
 
 # NGSPICE
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|no such command|undefined parameter|unable to open", re.I)
-
-
-def deck_body(deck):
-    """The deck without its title line, with its includes resolved from its own folder."""
-    body = []
-    for line in deck.read_text().splitlines()[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-            line = f".include {(deck.parent / words[1]).resolve()}"
-        body.append(line)
-    return body
-
-
 def simulate(name, params=None):
-    text = [f"* {name} for the testmode bench at {corner}",
-            f".include {header}",
-            f".include {netlist}"]
-    text += [f".param {key}={value}" for key, value in (params or {}).items()]
-    text += deck_body(ROOT / "benches" / f"{name}.sp")
-    path = run_dir / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n")
-    log = run_dir / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=environment,
-                              stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines()
-              if ERROR.search(line) and "measure" not in line.lower()]
-    if done.returncode != 0 or errors:
-        fail(f"ngspice {name} failed (exit {done.returncode}): {errors[:2]}; see {log}")
-    total = re.findall(r"Total iterations\s*=\s*(\d+)", output)
-    seconds = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", output)
-    if not total:
-        fail(f"ngspice {name} printed no iteration count; see {log}")
-    iterations[name] = (int(total[-1]), float(seconds[-1]) if seconds else math.nan)
+    try:
+        output, count, seconds = spice.simulate(name, ROOT / "benches" / f"{name}.sp", run_dir,
+                                                f"* {name} for the testmode bench at {corner}",
+                                                header, netlist, params)
+    except spice.SimulationError as error:
+        fail(str(error))
+    iterations[name] = (count, seconds)
     return output
 
 
