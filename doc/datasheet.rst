@@ -244,8 +244,10 @@ Q and the integration
     0.05 ns. The Q row at tt (at least 10) is therefore printed as met but not shown to be met.
     At slow and fast, finer integration moves Q by far more than 10 %, so Q at the code nearest
     1 MHz at these corners and the highest Q at every corner are not resolved and should not be
-    used to size the channel's bandwidth or settling. A ladder of integrations that fixes a
-    converged figure (``make accuracy``) is not built yet.
+    used to size the channel's bandwidth or settling. The integration ladder (``make accuracy``,
+    the document "Integration accuracy") reads Q 9.7 to 9.9 at tt and CODE 18 at 0.05 ns
+    steps, 8.9 to 9.0 at 0.1 ns and 10.5 to 12.7 at the sign-off's 0.25 ns (schematic of
+    9d9d610), so its rungs have not converged yet and the row at tt is probably missed.
 
 Supply rejection
     The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
@@ -255,7 +257,9 @@ Supply rejection
     ripple and 12.86 mV with the ripple set to zero in the same deck and sample.
     Antiphase twin runs at 0.05 ns made for the design review read about 10 dB at tt (mismatch
     sample 1), and the response grew with the ripple, so supply rejection is likely a real miss of
-    the 20 dB that the specification asks for, and not only a bench floor.
+    the 20 dB that the specification asks for, and not only a bench floor. The ring supply
+    bench (rings, bias and PLL closed, schematic) finds the two signal rings 94 to 143 kHz/V
+    apart at tt over three mismatch samples, where the plan allows 20 kHz/V.
 
 Compression
     Not measured. The compress bench does not yet trust its small-signal reference, because the

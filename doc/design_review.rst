@@ -209,6 +209,96 @@ Smaller findings of the same review:
 - The two MIM devices between the tank nodes now face opposite ways, so each tank node carries one
   bottom plate.
 
+Review of the second landing
+----------------------------
+
+A clean-clone CI run of 7d11603 was read with a per-period lock-in, and a later pass on the plan
+measured antiphase twins. Statuses cite the run that covers each item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 15
+     - The supply bench reads the tank's own ring from start-up and the find kick.
+     - blocks psr
+     - antiphase twins in one deck
+     - Not built. In the CI run of 9d9d610 the same deck read the same 1 MHz with the ripple
+       set to zero. Open (psr).
+   * - 16
+     - compress never reaches a settled point.
+     - blocks p1db_low, p1db_high
+     - no kick ring at the tone's start, its start-up excluded by time
+     - Not built. Open (p1db_low, p1db_high).
+   * - 17
+     - Q moves with the integration, the kick's timing and the bench.
+     - q_1mhz_typ not shown
+     - make accuracy, one fit rule
+     - make accuracy built (document "Integration accuracy"). At tt and CODE 18 the sign-off
+       step reads 10.5 to 12.7 and 0.05 ns 9.7 to 9.9. Open (q_accuracy).
+   * - 18
+     - CPU-seconds are not a stable unit.
+     - blocks CI on slower machines
+     - a budget by count
+     - README's table in iterations from the CI run of 9d9d610: about 7.06 million counted.
+       Open (cpu_budget).
+   * - 19
+     - At ff, 1.08 V, 125 C the PLL does not lock, and at ss, 1.08 V, 125 C the top code
+       reached 1.38 MHz.
+     - blocks lock, f0_high inside the ranges
+     - a tail that holds f0 at the top code
+     - The tail unit follows the fine bias (9d9d610), and the range holds at all seven
+       crossings (document "Crossed corners"). The lock is open (crossed_fast_hot_low).
+   * - 20
+     - bandpass at slow refused the find kick's ring.
+     - blocks bandpass at slow
+     - antiphase main kicks
+     - bandpass read 25.8, 25.4 and 21.4 dB in the CI run of 9d9d610. Met.
+   * - 21
+     - The rings share the bench's 1 Ohm supply.
+     - moves Q and f0
+     - on-chip decoupling for the rings
+     - Not run.
+   * - 22
+     - Twins at the sign-off step leave 1.3 mV, more than psr allows.
+     - blocks psr
+     - a null pair in CI at an integration whose floor is 10 dB below the allowance
+     - Not built.
+   * - 23
+     - The supply path builds up with the tank's time constant after a code change.
+     - psr optimistic
+     - the window 3 tau after the change, or the build-up fitted
+     - Not built.
+   * - 24
+     - "Within 5 % of converged" has no converged value.
+     - Q rows not judgeable
+     - a ladder of at least three rungs, four kicks a rung
+     - Built. At tt and CODE 18 the rungs are not ordered (0.1 ns below 0.05 ns). Open
+       (q_accuracy).
+   * - 25
+     - compress cannot drop its kick.
+     - p1db misread
+     - a small kick, then 3 tau of rest
+     - Not built.
+   * - 26
+     - One test-mode window with ring N on the replica adds the ring offsets to K_VCO.
+     - l_count method unsound
+     - two windows of cnt_p at V_CM +- 50 mV, counts on the core
+     - Built (benches/testmode.toml, outside CI): 1.01, 3.88 and 4.7 % at tt, slow and
+       fast. Open (testmode_bench, l_count).
+   * - 27
+     - Supply rejection is likely a real miss.
+     - blocks psr
+     - the ring supply bench, then cut the path
+     - ringsupply at tt: 94 to 143 kHz/V between the rings against 20. A core with both
+       first-stage enables on vdd read 13 to 37 kHz/V and is not in the circuit yet. Open
+       (ring_supply_bench).
+
 Later findings
 --------------
 

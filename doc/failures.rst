@@ -723,3 +723,31 @@ patched, runp           2.7 kHz/V         37.4      19.7      13.2
 The rest is open. It needs ring stages whose delay does not follow VDD, or a ring supply that
 does not. By estimate, an NMOS follower of the lv devices from a filtered reference leaves too
 little headroom for the rings at 1.08 V, since its V_GS with body effect is about 0.5 V.
+
+Sign-off step off by a fifth at the 1 MHz code
+----------------------------------------------
+The sign-off integration (trapezoidal, 0.25 ns) read Q at the code nearest 1 MHz about a fifth
+above 0.05 ns steps, and its figure moved by up to a fifth with the kick's timing and even with
+the record's length. The first lever tried was slower logic edges, so that the step resolves
+every edge. Ring-down decks at tt with CODE 18 held from EN, one 0.65 V kick at 4 us or a
+quarter or half REF period later, and Q fitted as tune fits it (scratch, schematic of 9d9d610
+with the cells below):
+
+=================================================  =============  ==================  ==============
+cells                                              edges at xor0  Q at 0.25 ns        Q at 0.05 ns
+=================================================  =============  ==================  ==============
+as built (detector inverters L 0.3 um)             0.48, 0.36 ns  11.8, 12.0, 12.0    9.75, 9.80
+slowed inverters at L 0.8 um                       1.19, 0.77 ns  13.5, 13.7, 13.1    11.0, 11.0
+the same at L 1.6 um                               2.50, 1.58 ns  15.1, 15.4, 16.1    16.0, 16.2
+=================================================  =============  ==================  ==============
+
+The slowed inverters are the detector inverters and the tap buffers' second and third. Edges are
+the 10 to 90 % rise and fall at xor0 in 0.025 ns runs of the first 2.5 us, and the 0.05 ns runs
+use reltol 1e-4 and trtol 7. With the built cells the same kick read 10.8 instead of 11.8 when
+the record ended at 8.5 us instead of 11 us, so the sign-off step's figure is not a property of
+the circuit. At L 0.8 um the error stayed 22 %, though f0 came to agree between the steps
+(1.0035 against 1.0038 MHz, where the built cells gave 1.000 against 1.006). At L 1.6 um the
+sign-off step read 3 % below 0.05 ns on the mean of its kicks. The slower edges add loop delay,
+which raises Q, so the loss must grow with them before the cells change. Not yet in the circuit:
+the change to the cells and the loss goes in with the next change to the core, with the ladder
+of the document "Integration accuracy" run on it and a CI run.

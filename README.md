@@ -12,9 +12,12 @@ counter's bench and flow. Nothing is drawn yet, so every transistor figure below
 tunes and rings down at every corner: the tuning range, lock, start-up, CMFB, bandpass and power rows are met, and so are the
 swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
-own ringing; the compression point, whose bench does not yet trust its small-signal reference; the pull at 1 mV at slow; test mode in CI; four
-items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be met yet,
-because the sign-off integration does not resolve Q (see below). The datasheet
+own ringing and whose circuit is likely short of it as well (the ring supply bench reads the signal rings 94 to
+143 kHz/V apart for a supply ripple, against 20); the compression point, whose bench does not yet trust its
+small-signal reference; the pull at 1 mV at slow; test mode in CI, which holds l_count outside it (1.01, 3.88 and 4.7 % at
+tt, slow and fast); two items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be
+met yet, because the sign-off integration does not resolve Q: at tt the integration ladder reads Q at the 1 MHz code
+9.7 to 9.9 at 0.05 ns where CI prints 10.0, and its rungs have not converged (the document "Integration accuracy"). The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
 
 ## Block diagram
@@ -66,7 +69,7 @@ no figure for the row, with the reason on signoff/pending.
 | bandpass (dB), 9d9d610 | at least 15 | 25.8 | 25.4 | 21.4 | | met |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
 | psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
-| l_count | at most 10 % | testmode outside CI | | | | open |
+| l_count (%), testmode outside CI | at most 10 | 1.01 | 3.88 | 4.7 | | open (outside CI) |
 | model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
@@ -166,7 +169,8 @@ is logic and is simulated through ngspice's d_cosim.
 `make sim` runs the main bench (bandpass) at the typical corner and prints its figures. `make test` runs the
 unit tests and then `signoff run` on each configuration in signoff/. `make blocks` runs the block benches of
 "Block measurements for the budgets" at the typical corner, and `make testmode` runs the testmode bench at every corner outside CI,
-because one run takes 42 us of the whole circuit with the counter in d_cosim. `make crossed` runs each block's
+because its count deck takes about 0.7 million Newton iterations a corner. `make accuracy` runs the integration
+ladder of "Integration accuracy", also outside CI. `make crossed` runs each block's
 shortest bench at the seven crossed corners of "Crossed corners", also outside CI.
 
 `make model-bench` runs the model bench at each corner into build/signoff/model_CORNER, and `make model-records`
