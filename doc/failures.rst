@@ -720,6 +720,10 @@ as built, EN on ring P  116.1 kHz/V       94.4      142.5     113.7
 patched, runp           2.7 kHz/V         37.4      19.7      13.2
 ======================  ================  ========  ========  ========
 
+At fast the as-built core read 30.7, 93.1 and 27.7 kHz/V over the samples and 75.2 kHz/V without
+mismatch, with each ring at about 8.9 MHz/V. At slow the bench does not hold the rings together
+yet (6.7 % apart without mismatch), and sample 1's operating point failed there.
+
 The rest is open. It needs ring stages whose delay does not follow VDD, or a ring supply that
 does not. By estimate, an NMOS follower of the lv devices from a filtered reference leaves too
 little headroom for the rings at 1.08 V, since its V_GS with body effect is about 0.5 V.
