@@ -12,7 +12,7 @@ counter's bench and flow. Nothing is drawn yet, so every transistor figure below
 tunes and rings down at every corner: the tuning range, lock, start-up, CMFB, bandpass and power rows are met, and so are the
 swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
-own ringing and whose circuit is likely short of it as well (the ring supply bench reads the signal rings 94 to
+own ringing and whose circuit is likely short of it as well (at tt the ring supply bench reads the signal rings 94 to
 143 kHz/V apart for a supply ripple, against 20); the compression point, whose bench does not yet trust its
 small-signal reference; the pull at 1 mV at slow; test mode in CI, which holds l_count outside it (1.01, 3.88 and 4.7 % at
 tt, slow and fast); two items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be
