@@ -247,7 +247,7 @@ Q and the integration
     used to size the channel's bandwidth or settling. The integration ladder (``make accuracy``,
     the document "Integration accuracy") reads Q 9.7 to 9.9 at tt and CODE 18 at 0.05 ns
     steps, 8.9 to 9.0 at 0.1 ns and 10.5 to 12.7 at the sign-off's 0.25 ns (schematic of
-    9d9d610), so its rungs have not converged yet and the row at tt is not shown to be met and may be missed.
+    9d9d610), so its rungs have not converged yet and the row at tt may be missed.
 
 Supply rejection
     The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
