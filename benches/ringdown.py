@@ -1,9 +1,9 @@
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import spice
 from measure.lock import rising_edges
 from measure.ringdown import Q_BAND, fit_band
 from measure.waveform import period_average, read_wrdata, window
@@ -32,12 +32,9 @@ print(f"cycles = {band.cycles:.2f}")
 
 # COST
 # From ngspice's rusage in the run's log.
-log = (folder / "run.log").read_text()
-counts = {}
+counts = spice.rusage((folder / "run.log").read_text())
 for name in ("Transient timepoints", "Transient iterations"):
-    found = re.search(rf"^{name}\s*=\s*(\d+)", log, re.MULTILINE)
-    if not found:
+    if name not in counts:
         raise SystemExit(f"no '{name}' in run.log")
-    counts[name] = int(found.group(1))
 print(f"points_per_us = {counts['Transient timepoints'] / (t[-1] * 1e6):.0f}")
-print(f"iterations = {counts['Transient iterations']}")
+print(f"iterations = {counts['Transient iterations']:.0f}")

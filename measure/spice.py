@@ -8,8 +8,17 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted d
                    r"timestep too small|no such command|undefined parameter|unable to open", re.I)
 
 
+# Lines of ngspice's 'rusage all', for example "Total analysis time (seconds) = 165.681".
+RUSAGE = re.compile(r"(?m)^([A-Z][\w ()]*?)\s*=\s*([\d.eE+-]+)\s*$")
+
+
 class SimulationError(Exception):
     pass
+
+
+def rusage(log):
+    """Counts and times from ngspice's rusage in a log's text, the last of each name."""
+    return {name: float(value) for name, value in RUSAGE.findall(log)}
 
 
 def deck_body(deck):
@@ -44,8 +53,7 @@ def simulate(name, deck, run_dir, title, header, netlist, params=None):
               if ERROR.search(line) and "measure" not in line.lower()]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice {name} failed (exit {done.returncode}): {errors[:2]}; see {log}")
-    total = re.findall(r"Total iterations\s*=\s*(\d+)", output)
-    seconds = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", output)
-    if not total:
+    counts = rusage(output)
+    if "Total iterations" not in counts:
         raise SimulationError(f"ngspice {name} printed no iteration count; see {log}")
-    return output, int(total[-1]), float(seconds[-1]) if seconds else float("nan")
+    return output, int(counts["Total iterations"]), counts.get("Total analysis time (seconds)", float("nan"))
