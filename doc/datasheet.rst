@@ -256,10 +256,11 @@ Supply rejection
     run), and in the CI run of 9d9d610 the tank held 12.74 mV of 1 MHz at tt, sample 3, with the
     ripple and 12.86 mV with the ripple set to zero in the same deck and sample.
     Antiphase twin runs at 0.05 ns made for the design review read about 10 dB at tt (mismatch
-    sample 1), and the response grew with the ripple, so supply rejection is likely a real miss of
-    the 20 dB that the specification asks for, and not only a bench floor. The ring supply
-    bench (rings, bias and PLL closed, schematic) finds the two signal rings 94 to 143 kHz/V
-    apart at tt over three mismatch samples, where the plan allows 20 kHz/V.
+    sample 1), and the response grew with the ripple, so supply rejection is likely a real miss
+    of the 20 dB that the specification asks for, and not only a bench floor. The ring supply
+    bench (rings, bias and PLL closed; signoff sim, schematic of 9d9d610's circuit) finds the
+    two signal rings 94 to 143 kHz/V apart at tt over three mismatch samples, where the plan
+    allows 20 kHz/V.
 
 Compression
     Not measured. The compress bench does not yet trust its small-signal reference, because the

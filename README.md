@@ -9,16 +9,19 @@ reference and sets the rings' fine bias. The macro runs from 1.08 to 1.32 V and 
 
 This is the first transistor cut with the repairs of its design review, its real-number model and the test-mode
 counter's bench and flow. Nothing is drawn yet, so every transistor figure below is from the schematic. The tank
-tunes and rings down at every corner: the tuning range, lock, start-up, CMFB, bandpass and power rows are met, and so are the
-swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0 within
-1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads its
-own ringing and whose circuit is likely short of it as well (at tt the ring supply bench reads the signal rings 94 to
-143 kHz/V apart for a supply ripple, against 20); the compression point, whose bench does not yet trust its
-small-signal reference; the pull at 1 mV at slow; test mode in CI, which holds l_count outside it (1.01, 3.88 and 4.7 % at
-tt, slow and fast); two items of the crossed corners; and the layout. The Q rows are printed as met but are not shown to be
-met yet, because the sign-off integration does not resolve Q: at tt the integration ladder reads Q at the 1 MHz code
-9.7 to 9.9 at 0.05 ns where CI prints 10.0, and its rungs have not converged (the document "Integration accuracy"). The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists every open item.
+tunes and rings down at every corner: the tuning range, lock, start-up, CMFB, bandpass and power rows are met, and
+so are the swing after leaving test mode with VTEST at OUTN's level, the model's agreement with the transistors (f0
+within 1.5 %) and settling, and the counter's bench, reset test and flow. Open: supply rejection, whose bench reads
+its own ringing and whose circuit is likely short of it as well (at tt the ring supply bench reads the signal rings
+94 to 143 kHz/V apart for a supply ripple, against 20, in `signoff sim` runs on the schematic of 9d9d610's circuit);
+the compression point, whose bench does not yet trust its small-signal reference; the pull at 1 mV at slow; test
+mode in CI, which holds l_count outside it (schematic, `signoff sim` runs of the testmode bench on 9d9d610's
+circuit: 1.01, 3.88 and 4.7 % at tt, slow and fast); two items of the crossed corners; and the layout. The Q rows
+are printed as met but are not shown to be met yet, because the sign-off integration does not resolve Q: at tt the
+integration ladder reads Q at the 1 MHz code 9.7 to 9.9 at 0.05 ns (schematic, `signoff sim benches/accuracy.toml`
+on 9d9d610) where CI prints 10.0, and its rungs have not converged (the document "Integration accuracy"). The
+datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists
+every open item.
 
 ## Block diagram
 
