@@ -25,12 +25,12 @@ save v(outp) v(outn) v(srcp) v(srcn) v(codeval) v(probe2)
 stop when time = 6.5u
 tran 0.25n 14u 0 0.25n
 
-* code nearest 1 MHz, f0 squared in proportion to 7 + CODE, from the first and third crossing,
+* code nearest 1 MHz, f0 squared in proportion to 14 + CODE, from the first and third crossing,
 * as a period of the lowest code lasts up to 1.8 us
 meas tran first when v(probe2)=0 cross=1 from=3.8u
 meas tran last when v(probe2)=0 cross=3 from=3.8u
 let f0 = 1/(last - first)
-let newcode = floor(7*(1e6/f0)^2 - 7 + 0.5)
+let newcode = floor(14*(1e6/f0)^2 - 14 + 0.5)
 let newcode = newcode*(newcode gt 0)
 let newcode = newcode - (newcode - 127)*(newcode gt 127)
 print f0 newcode

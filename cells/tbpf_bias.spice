@@ -5,21 +5,21 @@ xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xenbn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * INPUT STACK
-* The pin current runs through 68 diodes, so a sink on ibn is IBIAS/68 a device with no mirror
-* in between, and the G_M's tail unit is three such devices. The cascode above them sets the pin voltage (0.33 to 0.76 V), and the copies share
+* The pin current runs through the tail unit diodes, so ibn is IBIAS/34 a unit with no mirror
+* in between. The cascode above them sets the pin voltage (0.33 to 0.76 V), and the copies share
 * its gate, so their sinks see the unit diodes' drain voltage.
 * While EN is low, ibn is pulled to vdd and the diodes are cut from it, so every sink on ibn
 * holds its own drain at vss and nothing below it floats.
-xinputc ibias ibias ibnd vss sg13_lv_nmos w=0.5u l=2u m=68     $ sets the copies' cascode gate
-xibn ibnd ibn vss vss sg13_lv_nmos w=0.5u l=4u m=68            $ 73.5 nA a device
+xinputc ibias ibias ibnd vss sg13_lv_nmos w=0.5u l=2u m=34     $ sets the copies' cascode gate
+xibn ibnd ibn vss vss sg13_lv_nmos w=0.5u l=4u m=34            $ 0.147 uA a unit
 xibnpass ibnd en ibn vss sg13_lv_nmos w=0.5u l=0.13u
 xibnoff ibn en vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * With EN low the pin is shorted to vss, because an ideal source feeds it.
 xinputoff ibias enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsinkrefc pref ibias refs vss sg13_lv_nmos w=0.5u l=2u m=34
-xsinkref refs ibn vss vss sg13_lv_nmos w=0.5u l=4u m=34        $ 2.5 uA
-xsinkvbpc vbp ibias vbps vss sg13_lv_nmos w=0.5u l=2u m=28
-xsinkvbp vbps ibn vss vss sg13_lv_nmos w=0.5u l=4u m=28        $ 2.06 uA
+xsinkrefc pref ibias refs vss sg13_lv_nmos w=0.5u l=2u m=17
+xsinkref refs ibn vss vss sg13_lv_nmos w=0.5u l=4u m=17        $ 2.5 uA
+xsinkvbpc vbp ibias vbps vss sg13_lv_nmos w=0.5u l=2u m=14
+xsinkvbp vbps ibn vss vss sg13_lv_nmos w=0.5u l=4u m=14        $ 2.06 uA
 
 * PMOS REFERENCE
 xpref pref pref vdd vdd sg13_lv_pmos w=2u l=2u                 $ short, for the sink cascode's headroom at slow
@@ -44,7 +44,7 @@ xholdoff hold enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xvrtoff vrt enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * REPLICA AMPLIFIER
-xtail tail ibn vss vss sg13_lv_nmos w=0.5u l=4u m=4            $ 0.29 uA
+xtail tail ibn vss vss sg13_lv_nmos w=0.5u l=4u m=2            $ 0.29 uA
 xsense sensed vrt tail vss sg13_lv_nmos w=20u l=4u             $ large for offset
 xref refd vr tail vss sg13_lv_nmos w=20u l=4u
 xloadsense sensed sensed vdd vdd sg13_lv_pmos w=2u l=4u m=2

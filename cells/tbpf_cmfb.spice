@@ -18,7 +18,7 @@ xbiasoffn biasoff biason vss vss sg13_lv_nmos w=0.15u l=0.13u
 * A tail-fed NMOS pair fits, because V_R stays within 0.47 to 0.53 V over the corners.
 * Both pair drains see a diode and the NMOS mirror is cascoded, so ctl sets no offset.
 * It runs whenever the bias does, so it is settled when run rises.
-xtail tailx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=22           $ 1.6 uA
+xtail tailx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=11           $ 1.6 uA
 xtailon tail biason tailx vss sg13_lv_nmos w=1u l=0.5u
 xsense sensed cm tail vss sg13_lv_nmos w=20u l=4u               $ large for offset
 xref refd vr tail vss sg13_lv_nmos w=20u l=4u
@@ -42,7 +42,7 @@ xzero ctl lag vss rppd w=0.5u l=295u b=0                        $ 150 kOhm
 xlag lag vss cap_cmim w=41u l=41u                               $ 2.5 pF
 
 * TRIM SOURCES
-xtrimref ptrimx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=34       $ 2.5 uA
+xtrimref ptrimx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=17       $ 2.5 uA
 xtrimon ptrim biason ptrimx vss sg13_lv_nmos w=0.5u l=0.5u
 xtrimdiode ptrim ptrim vdd vdd sg13_lv_pmos w=2u l=4u m=5
 xtrimoff ptrim biason vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -57,7 +57,7 @@ xsourcenoff sourcen biason vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * The trim pair is cascoded because it loads the tank: an uncascoded sink added about
 * 2 uS to each node. The ncas resistor adds a flat offset to a weak-inversion V_GS, which
 * keeps sink and cascode saturated from -40 to 125 C with the tank at V_R.
-xpcasref pcasx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=4         $ 0.29 uA
+xpcasref pcasx ibn vss vss sg13_lv_nmos w=0.5u l=4u m=2         $ 0.29 uA
 xpcason pcas biason pcasx vss sg13_lv_nmos w=0.5u l=0.5u
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=0.3u l=12u
 xpcasoff pcas biason vdd vdd sg13_lv_pmos w=0.15u l=0.13u
