@@ -68,3 +68,27 @@ What this means for the rows:
 
 Not run yet: slow and fast, CODE 0 and 127, rung 3, and the ladders for pull, psr and
 compression (q_accuracy on signoff/pending).
+
+Rows at a resolving step
+------------------------
+
+benches/accuracy.toml holds two rows at rung 2 with one kick phase, outside CI: q_max_resolved,
+Q at CODE 127 at most 30 at slow and slow_cold_high (ss, 1.32 V, -40 C, wcs), and
+q_1mhz_resolved, Q at the code nearest 1 MHz at least 10 at tt. ``make accuracy-rows`` runs
+them. Note that ``signoff sim`` judges each run against both rows, so only the row whose code
+and corner the run has applies. Figures from ``signoff sim benches/accuracy.toml ringdown`` on
+the schematic of 9d9d610's circuit (commit f46489d):
+
+=====================  ====  ============  ========  ==========
+row, corner            CODE  Q             f0 (MHz)  status
+=====================  ====  ============  ========  ==========
+q_max_resolved, slow   127   39.9          1.914     missed
+q_max_resolved,        127   46.7          1.999     missed
+slow_cold_high
+q_1mhz_resolved, tt    18    9.70          1.005     missed
+=====================  ====  ============  ========  ==========
+
+At slow_cold_high the tank is still ringing from start-up when the kick comes, so the fit spans
+12 to 10 mV rather than 40 to 20 mV. A fixed tail unit with more code-scaled loss met all three
+(24.9, 12.3 and 11.1 at CODE 15) but broke the start-up, and is not in the circuit (Design
+failures, "A tail unit on the fine bias misses the highest Q and L from the counts").

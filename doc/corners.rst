@@ -9,7 +9,9 @@ from runs of commit 9d9d610 (tune at slow_cold_high, slow_mos_fast_passives and
 fast_mos_slow_passives on 2026-12-22, the rest on 2026-12-21), trapezoidal rule, whole-circuit
 decks at 0.25 ns. At fast_cold_low and slow_hot_high the tune deck that ``signoff sim`` wrote was
 run by ngspice itself, because the bench's 45-minute time-out ended it on a loaded machine, and
-its post ran on the record.
+its post ran on the record. The rows q_max_resolved (benches/accuracy.toml) and
+l_count_crossed (this configuration, through benches/testmode.toml) hold the highest code at a
+resolving step and L from the counts at the crossings where K_VCO is highest and lowest.
 
 ================================  =======  ====  =====  ==========================================
 crossing                          process  VDD   temp   passives (rppd, cap_cmim, hbt)
@@ -60,9 +62,18 @@ What fails:
   bench asks for 20 there. The pll bench gives lock at 2.61 us at this crossing. Listed on
   signoff/pending (crossed_slow_hot_low).
 
-The highest Q at slow_hot_high, 25.6 at CODE 127, and at slow_cold_high, 24.5, is within the
-row's 30, and the lowest Q at the code nearest 1 MHz, 6.7 at slow_mos_fast_passives, is above
-the row's 5. Both are the sign-off integration's figures, which do not resolve Q (the datasheet,
-"Q and the integration").
+- **The highest Q misses 30 at slow and at slow_cold_high.** At 0.05 ns steps (rung 2 of the
+  integration ladder, ``make accuracy-rows``, schematic of 9d9d610's circuit) Q at CODE 127 reads
+  39.9 at slow (1.914 MHz) and 46.7 at slow_cold_high (1.999 MHz), against the row q_max's 30.
+  The tune figures above, 24.5 at slow_cold_high and 25.6 at slow_hot_high, come from the
+  sign-off step of 0.25 ns, which reads Q at the top code about 40 % low at slow. Listed on
+  signoff/pending (q_max_resolved).
+- **L from the test-mode counts misses by 55.8 % at fast_cold_low and 45.3 % at
+  slow_hot_high** (``make crossed-testmode``, schematic of 9d9d610's circuit), against the row
+  l_count's 10 %. The testmode post takes the tail unit at tt, 0.157 uA, and the unit follows
+  the fine bias: the ramp implies 0.0695 uA at fast_cold_low and 0.228 uA at slow_hot_high.
+  Listed on signoff/pending (l_count_crossed).
 
-Nothing else that was run missed a bound. The locked corners are unchanged.
+The lowest Q at the code nearest 1 MHz, 6.7 at slow_mos_fast_passives, is above the row's 5 at
+the sign-off step, which does not resolve it (the datasheet, "Q and the integration"). Nothing
+else that was run missed a bound. The locked corners are unchanged.

@@ -106,7 +106,7 @@ both commits. The right-hand column gives the specification's limit where it has
      - 22.7
      - 17.7
      - at most 30
-     - schematic, tune, 9d9d610; not resolved, see below
+     - schematic, tune, 9d9d610; 39.9 at slow at 0.05 ns, see below
    * - Passband gain at f0, source to tank (dB)
      - -3.2
      - -4.8
@@ -238,16 +238,14 @@ Open and doubtful figures
 -------------------------
 
 Q and the integration
-    The sign-off integration does not resolve the gyrator's Q. In runs made for the design review
-    (section "Review of the second landing") on the same circuit at tt and CODE 20, Q read 10.5 to
-    12.1 at 0.25 ns steps depending on the kick's timing against REF, and 9.4 to 10.7 at 0.1 and
-    0.05 ns. The Q row at tt (at least 10) is therefore printed as met but not shown to be met.
-    At slow and fast, finer integration moves Q by far more than 10 %, so Q at the code nearest
-    1 MHz at these corners and the highest Q at every corner are not resolved and should not be
-    used to size the channel's bandwidth or settling. The integration ladder (``make accuracy``,
-    the document "Integration accuracy") reads Q 9.7 to 9.9 at tt and CODE 18 at 0.05 ns
-    steps, 8.9 to 9.0 at 0.1 ns and 10.5 to 12.7 at the sign-off's 0.25 ns (schematic of
-    9d9d610), so its rungs have not converged yet and the row at tt may be missed.
+    The sign-off integration does not resolve the gyrator's Q. At 0.25 ns steps a single fit
+    moves by about 8 % with the kick's timing against REF, and at slow it reads Q at the top code
+    about 40 % low. Ring-downs at 0.05 ns steps (rung 2 of the integration ladder, one kick,
+    ``make accuracy-rows``, schematic, commit f46489d) read Q 39.9 at CODE 127 at slow and 46.7
+    at ss, 1.32 V, -40 C, so the highest Q misses the specification's 30 there, and Q 9.70 at
+    CODE 18 at tt, below its 10. The ladder at tt (the document "Integration accuracy") has not
+    converged, so these figures carry a few percent of integration error. Q at the other codes
+    and corners has not been run at a resolving step.
 
 Supply rejection
     The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
@@ -261,6 +259,12 @@ Supply rejection
     bench (rings, bias and PLL closed; signoff sim, schematic of 9d9d610's circuit) finds the
     two signal rings 94 to 143 kHz/V apart at tt over three mismatch samples, where the plan
     allows 20 kHz/V.
+
+Test mode at the crossed corners
+    L from the test-mode counts misses the specification's 10 % at ff, 1.08 V, -40 C (55.8 %)
+    and ss, 1.32 V, 125 C (45.3 %) (``make crossed-testmode``, schematic, commit f46489d). The
+    tail unit follows the PLL's fine bias, which the counts do not give, so L from the counts
+    takes the unit at tt, 0.157 uA, where the ramp implies 0.0695 and 0.228 uA there.
 
 Compression
     Not measured. The compress bench does not yet trust its small-signal reference, because the

@@ -319,3 +319,7 @@ Later findings
      - misses f0 rows inside the ranges
      - Tail unit follows the PLL's fine bias.
      - make crossed, seven crossings (document "Crossed corners"). Met.
+   * - Unit on the fine bias: Q at CODE 127 39.9 at slow at 0.05 ns; L from counts 55.8 % off.
+     - misses q_max, l_count
+     - Fixed unit of 3 IBIAS/68 tried, reverted for start-up.
+     - make accuracy-rows, crossed-testmode. Open.

@@ -674,6 +674,53 @@ The unit no longer equals IBIAS/34 by design, so the tail row holds the DAC agai
 CODE 19 with vbs at 0.35 and 0.7 VDD. Note that L from the test-mode counts needs the tail unit
 at that corner, which IBIAS alone no longer gives.
 
+A tail unit on the fine bias misses the highest Q and L from the counts
+----------------------------------------------------------------------
+Since the tail unit follows the PLL's fine bias (the fix above), nothing on the part gives the
+unit for L from the test-mode counts, and the larger unit at slow shrinks the net loss at the
+top code, since the code-scaled loss is fixed in rppd. Rows outside CI show it on the schematic
+of 9d9d610's circuit (``signoff sim``, commit f46489d): Q at CODE 127 at rung 2 of the
+integration ladder (0.05 ns) 39.9 at slow and 46.7 at slow_cold_high against at most 30, Q at
+CODE 18 at tt 9.70 against at least 10, and l_error 55.8 % at fast_cold_low and 45.3 % at
+slow_hot_high against at most 10 %. The sign-off step of 0.25 ns reads Q at slow about 40 %
+low, so CI showed q_max met.
+
+Attempt (commit cbb371c, reverted by the next commit): the unit is three sinks on ibn, with the
+bias block's input stack at 68 diodes instead of 34, so I_u = 3 IBIAS/68 = 0.221 uA at every
+corner from identical devices. The DAC spans 7 + CODE units instead of 14 + CODE to cover K_VCO's
+2.85 to 1 with a fixed unit. The switched loss is 0.16 uS a unit of CODE on bits 3 to 6 and the
+fixed branch 1.8 uS, sized from the two slow ring-downs with the negative conductance scaled by
+the larger top tail, and the tail reference stack carries half a tail to hold power. Before
+that, the unit from a PMOS mirror of 21 uncascoded sinks read 12 % high at tt and 20 % at fast,
+sinks 1.5 times as wide read -4 to -13 %, and a sink plus a series pair for the half read -1.8
+to -4.3 % (tail bench).
+
+What it met (schematic, ``signoff sim``): Q at CODE 127 at rung 2 24.9 at slow and 12.3 at
+slow_cold_high, Q at CODE 15 (0.993 MHz) 11.1 at tt, l_error 0.74 % at fast_cold_low and 4.79 %
+at slow_hot_high, f0 0.723 MHz at CODE 0 at fast_cold_low and 1.685 MHz at CODE 127 at
+slow_hot_low, the tail unit within 2.7 % at tt, slow and fast, and 369.0 uW at CODE 127 at tt.
+
+What it broke (its clean-clone CI run, stopped after 100 minutes): the tank common mode went
+431.9 mV beyond its span after EN at fast against the project's row of 100 mV (5.12 mV before),
+the model bench's transistor ring-down at slow failed its fit because the common mode was still
+moving when the kick came, and the bandpass bench at tt found the tank still ringing at 11.0 mV
+before its main kick. At fast_cold_low the tune bench's replica was not locked for 20 periods
+before the first kick. The cause is start-up. The DAC's 402 sinks now load ibn, about six times
+its former gate load by device count, and ibn sits at vdd while EN is low. A 1.5 us start-up
+deck at fast (scratch, saving the bias nodes) showed ibn at 0.50 V 50 ns after EN and 0.28 V
+after 100 ns against 0.126 V settled, so every sink on ibn ran several times its current for
+about 0.3 us, vr rose to 0.64 V and the CMFB took the tank to 0.945 V. At fast_cold_low the
+DAC's cascode bias rose over 1.5 to 2.1 us, against 1.0 to 1.5 us on 9d9d610, while the PLL
+filter swung from 0.10 to 0.38 V.
+
+Tried on the start-up in scratch decks: the cascode bias generator at three times its current
+with a wider start device brought it up by 1.0 us and the replica locked by 1.6 us at
+fast_cold_low, but at fast, with the ibn pass switch also 4 um wide, the common mode still peaked
+at 0.791 V. The gm's sinks behind 20 kOhm from ibn were worse (0.957 V, 770 uA from the supply),
+because the DAC then runs overdriven while its own gates fall. Next: hold the DAC's gates at vss
+while the G_M is off, so that ibn does not carry them down from vdd at EN, and bring the fixed
+unit back with the start-up rows run at every corner before CI.
+
 Signal rings follow the supply
 ------------------------------
 The ring supply bench (ringsupply: bias, core and loop with the PLL closed, 20 mVpp at 1 MHz on

@@ -46,3 +46,18 @@ accuracy: $(ACCURACY_CORNERS:%=accuracy-%)
 $(ACCURACY_CORNERS:%=accuracy-%): accuracy-%:
 	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner $* -j $(ACCURACY_JOBS) --at code=$(ACCURACY_CODES_$*) \
 		--at rung=$(ACCURACY_RUNGS) --at phase=$(ACCURACY_PHASES) --out build/signoff/accuracy_$*
+
+# ROWS AT A RESOLVING STEP AND AT THE TESTMODE CROSSINGS
+# Outside CI: rung 2 of the ladder for the rows of benches/accuracy.toml, and the testmode bench at
+# the crossings of benches/crossed.toml. Results in doc/accuracy.rst and doc/corners.rst.
+.PHONY: accuracy-rows crossed-testmode
+accuracy-rows:
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow --at code=127 --at rung=2 --out build/signoff/rows_q127_slow
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow_cold_high --at code=127 --at rung=2 \
+		--out build/signoff/rows_q127_slow_cold_high
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner tt --at code=18 --at rung=2 --out build/signoff/rows_q18_tt
+
+crossed-testmode: cosim
+	@for corner in fast_cold_low slow_hot_high; do \
+		$(SIGNOFF) sim benches/crossed.toml testmode --corner $$corner --out build/signoff/crossed_testmode_$$corner || exit 1; \
+	done

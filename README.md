@@ -60,9 +60,9 @@ no figure for the row, with the reason on signoff/pending.
 | --- | --- | --- | --- | --- | --- | --- |
 | f0_low (MHz), 9d9d610 | at most 0.8 | 0.661 | 0.601 | 0.633 | 0.635 | met |
 | f0_high (MHz), 9d9d610 | at least 1.6 | 2.087 | 1.919 | 2.137 | 2.009 | met |
-| q_1mhz_typ, 9d9d610 | at least 10 | 10.0 | | | 11.9 (fitted) | met, not shown (see below) |
+| q_1mhz_typ, 9d9d610 | at least 10 | 10.0 | | | 11.9 (fitted) | met in CI; 9.70 at 0.05 ns steps (see below) |
 | q_1mhz, 9d9d610 | at least 5 | 10.0 (CODE 18) | 13.7 (CODE 25) | 8.2 (CODE 21) | | met, not resolved at slow and fast (see below) |
-| q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met, not resolved (see below) |
+| q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met in CI; missed at 0.05 ns steps, 39.9 at slow (see below) |
 | startup (us), 9d9d610 | at most 20 | 3.34 | 3.90 | 2.42 | | met |
 | lock (us), 9d9d610 | at most 10 | 1.48 | 1.80 | 1.28 | | met |
 | settle (us), model, 9d9d610 | at most 40 | 19.9 | 22.5 | 12.3 | | met |
@@ -72,7 +72,7 @@ no figure for the row, with the reason on signoff/pending.
 | bandpass (dB), 9d9d610 | at least 15 | 25.8 | 25.4 | 21.4 | | met |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
 | psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
-| l_count (%), testmode outside CI | at most 10 | 1.01 | 3.88 | 4.7 | | open (outside CI) |
+| l_count (%), testmode outside CI | at most 10 | 1.01 | 3.88 | 4.7 | | open (outside CI); missed at ff, 1.08 V, -40 C (55.8) and ss, 1.32 V, 125 C (45.3) |
 | model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
@@ -115,6 +115,12 @@ following the PLL's fine bias the codes span 0.8 to 1.6 MHz at all seven crossin
 1.08 V, 125 C to 0.553 to 1.835 MHz at ff, 1.08 V, -40 C and 0.668 to 2.137 MHz at ss, 1.08 V, -40 C with fast
 passives. At ff, 1.08 V and 125 C the PLL still does not lock, and at ss, 1.08 V and 125 C the tune bench's lock check
 runs out of record before the first kick; both are on signoff/pending.
+Two rows miss outside CI on the same circuit (`make accuracy-rows`, `make crossed-testmode`, schematic, commit f46489d).
+At 0.05 ns steps (rung 2 of the integration ladder) Q at CODE 127 reads 39.9 at slow and 46.7 at ss, 1.32 V, -40 C,
+against at most 30, and Q at CODE 18 at tt 9.70, against at least 10. L from the test-mode counts misses by 55.8 % at
+ff, 1.08 V, -40 C and 45.3 % at ss, 1.32 V, 125 C, because the tail unit follows the fine bias and the counts cannot
+give it. A fixed unit of 3 IBIAS/68 with more code-scaled loss met all of these but broke start-up, and was reverted
+(design failures, "A tail unit on the fine bias misses the highest Q and L from the counts").
 
 Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
 slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0 and 127 within 3 % of its value at CODE 19.
