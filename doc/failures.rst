@@ -717,9 +717,12 @@ Tried on the start-up in scratch decks: the cascode bias generator at three time
 with a wider start device brought it up by 1.0 us and the replica locked by 1.6 us at
 fast_cold_low, but at fast, with the ibn pass switch also 4 um wide, the common mode still peaked
 at 0.791 V. The gm's sinks behind 20 kOhm from ibn were worse (0.957 V, 770 uA from the supply),
-because the DAC then runs overdriven while its own gates fall. Next: hold the DAC's gates at vss
-while the G_M is off, so that ibn does not carry them down from vdd at EN, and bring the fixed
-unit back with the start-up rows run at every corner before CI.
+because the DAC then runs overdriven while its own gates fall. With ibn pulled to vss instead of
+vdd while EN is low, the overshoot at fast was gone (the common mode went from 0.521 V to about
+0.44 V with no peak), but the G_M came up far later: at slow the tail bias vgn was still at 0
+at 3.9 us. The fixed unit can come back only with all three together (ibn from below, the
+faster cascode-bias generator, and the tail stack at a full tail's current or a start-up boost
+on vgn), and with tune, model and bandpass run at the three corners before CI.
 
 Signal rings follow the supply
 ------------------------------
