@@ -264,7 +264,8 @@ Test mode at the crossed corners
     L from the test-mode counts misses the specification's 10 % at ff, 1.08 V, -40 C (55.8 %)
     and ss, 1.32 V, 125 C (45.3 %) (``make crossed-testmode``, schematic, commit f46489d). The
     tail unit follows the PLL's fine bias, which the counts do not give, so L from the counts
-    takes the unit at tt, 0.157 uA, where the ramp implies 0.0695 and 0.228 uA there.
+    takes the unit at tt, 0.157 uA, while the ramp implies 0.0695 and 0.228 uA at those
+    crossings.
 
 Compression
     Not measured. The compress bench does not yet trust its small-signal reference, because the

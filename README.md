@@ -115,7 +115,7 @@ following the PLL's fine bias the codes span 0.8 to 1.6 MHz at all seven crossin
 1.08 V, 125 C to 0.553 to 1.835 MHz at ff, 1.08 V, -40 C and 0.668 to 2.137 MHz at ss, 1.08 V, -40 C with fast
 passives. At ff, 1.08 V and 125 C the PLL still does not lock, and at ss, 1.08 V and 125 C the tune bench's lock check
 runs out of record before the first kick; both are on signoff/pending.
-Two rows miss outside CI on the same circuit (`make accuracy-rows`, `make crossed-testmode`, schematic, commit f46489d).
+Three rows miss outside CI on the same circuit (`make accuracy-rows`, `make crossed-testmode`, schematic, commit f46489d).
 At 0.05 ns steps (rung 2 of the integration ladder) Q at CODE 127 reads 39.9 at slow and 46.7 at ss, 1.32 V, -40 C,
 against at most 30, and Q at CODE 18 at tt 9.70, against at least 10. L from the test-mode counts misses by 55.8 % at
 ff, 1.08 V, -40 C and 45.3 % at ss, 1.32 V, 125 C, because the tail unit follows the fine bias and the counts cannot
