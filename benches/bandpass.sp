@@ -1,13 +1,14 @@
 tbpf bandpass selectivity at the code nearest 1 MHz
 .include ../cells/tbpf.spice
 .include macro.inc
-.param code=0 incm=0.6
+.param code=15 incm=0.6
 
 * INPUT
-* A small kick at CODE 0 gives f0 there, from which the code nearest 1 MHz is set with the tune
-* bench's formula. The lowest code has the lowest Q, so its ring and what is left of the start-up
-* decay fastest. The main kick comes 1.5 us after the code change and lasts 300 ns, so that what
-* is left of both is small beside it.
+* A small kick at CODE 15, the code nearest 1 MHz at tt, gives f0 there, from which the code
+* nearest 1 MHz at the run's corner is set. A change of CODE kicks the tank in proportion to the
+* step in tail current, so the find runs near the code it looks for. The main kick comes 1.5 us
+* after the code change and lasts 300 ns, so that what is left of the find and the change is small
+* beside it.
 .param find=0.15 find_at=3.3u main=0.8 main_at=8u width=200n main_width=300n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
 + {find_at+width+5n} {incm} {main_at} {incm} {main_at+5n} {incm+main/2} {main_at+main_width} {incm+main/2}
@@ -25,12 +26,11 @@ save v(outp) v(outn) v(srcp) v(srcn) v(codeval) v(probe2)
 stop when time = 6.5u
 tran 0.25n 14u 0 0.25n
 
-* code nearest 1 MHz, f0 squared in proportion to 14 + CODE, from the first and third crossing,
-* as a period of the lowest code lasts up to 1.8 us
+* code nearest 1 MHz, f0 squared in proportion to 7 + CODE, from the first and third crossing
 meas tran first when v(probe2)=0 cross=1 from=3.8u
 meas tran last when v(probe2)=0 cross=3 from=3.8u
 let f0 = 1/(last - first)
-let newcode = floor(14*(1e6/f0)^2 - 14 + 0.5)
+let newcode = floor((7 + 15)*(1e6/f0)^2 - 7 + 0.5)
 let newcode = newcode*(newcode gt 0)
 let newcode = newcode - (newcode - 127)*(newcode gt 127)
 print f0 newcode

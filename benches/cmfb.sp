@@ -16,16 +16,13 @@ Rinn incm inn 500
 * 2.5 tails into one node and rail the tank.
 Vcode code 0 dc {code_on*vdd}
 Vsteer steer 0 dc {vdd}
-* The tail unit follows the rings' fine bias, which locks between 0.17 and 0.94 V over the
-* corners. It is held near the top of that range, where the tails are largest.
-Vfine vbs 0 dc {0.7*vdd}
 
 * CIRCUIT
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
 xtank inp inn tankp tankn cm 0 tbpf_tank
 xcmfb cm vr ibn en tankp tankn ctl trim vdd 0 tbpf_cmfb
 xgm steer steer steer steer steer steer steer steer steer steer
-+ code code code code code code code en test ibn vbs tankp tankn vdd 0 tbpf_gm
++ code code code code code code code en test ibias ibn tankp tankn vdd 0 tbpf_gm
 Cloadp tankp 0 0.5p
 Cloadn tankn 0 0.5p
 

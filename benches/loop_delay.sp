@@ -42,7 +42,7 @@ xcore tankp tankn vr vb vbs vbp en ref 0 xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xo
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd 0 tbpf_core
 xloop pd en vb vbs vdd 0 tbpf_loop
 xgm xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4 code0 code1 code2 code3 code4 code5 code6
-+ run 0 ibn vbs tankp tankn vdd 0 tbpf_gm
++ run 0 ibias ibn tankp tankn vdd 0 tbpf_gm
 
 * COUNTER PINS, about one logic input each
 ctapp0 tapp0 0 3f

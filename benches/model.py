@@ -109,7 +109,7 @@ def main():
     # BLOCK BENCHES
     simulate("model_ring", "benches/model_ring.sp")
     rings = ring_figures(read_wrdata(run_dir / "model_ring.txt"), supply)
-    simulate("model_tank", "benches/model_tank.sp", {"fine": f"{rings['vb_lock']:.5f}"})
+    simulate("model_tank", "benches/model_tank.sp")
     tank = tank_figures(read_wrdata(run_dir / "model_tank.txt"))
     units = tank["units"]
 

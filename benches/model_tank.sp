@@ -30,13 +30,10 @@ ibiasa vdd ibiasa dc 5u
 cbiasa ibiasa 0 1p
 rbiasa ibiasa 0 100meg
 xbiasa ibiasa en vra vrta vbpa ibna vdd 0 tbpf_bias
-* The tail unit follows the rings' fine bias, so A holds vbs at the level the model_ring deck
-* found in lock.
-vfinea vbsa 0 dc {fine}
 etankpa tankpa 0 vra 0 1
 etankna tankna 0 vra 0 1
 xgma high high high high high low low low low low
-+ codea0 code1 code2 code3 code4 code5 code6 en test ibna vbsa tankpa tankna vdd 0 tbpf_gm
++ codea0 code1 code2 code3 code4 code5 code6 en test ibiasa ibna tankpa tankna vdd 0 tbpf_gm
 
 * B: TANK
 ibias vdd ibias dc 5u
@@ -50,7 +47,7 @@ xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
 xtank inp inn tankp tankn cm 0 tbpf_tank
 xcmfb cm vr ibn en tankp tankn ctl ctl vdd 0 tbpf_cmfb
 xgm high high low low high low low high high high
-+ code0 code1 code2 code3 code4 code5 code6 en test ibn vbs tankp tankn vdd 0 tbpf_gm
++ code0 code1 code2 code3 code4 code5 code6 en test ibias ibn tankp tankn vdd 0 tbpf_gm
 xtestsw vtest vrt test tankp tankn vdd 0 tbpf_testsw
 xcore tankp tankn vr vb vbs vbp rest 0 test xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd 0 tbpf_core

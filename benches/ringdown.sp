@@ -3,7 +3,7 @@ tbpf ring-down at one code, for the integration ladder
 .include macro.inc
 * CODE is held from EN on. The kick starts at a quarter-period step of REF, so that the ring
 * edges fall at a different place among the time points in each run of a rung.
-.param code=18 rung=0 phase=0 incm=0.6 kick=0.65 width=200n
+.param code=15 rung=0 phase=0 incm=0.6 kick=0.65 width=200n
 .param kick_delay={phase}
 .param kick_at={4u + kick_delay*15.625n}
 * The lowest code rings at about 0.65 MHz and needs 2 us more for the fit's three cycles.

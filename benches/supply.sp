@@ -1,10 +1,10 @@
 tbpf supply rejection at the code nearest 1 MHz, under mismatch
 .include ../cells/tbpf.spice
 .include macro.inc
-.param code=19 incm=0.6
+.param code=15 incm=0.6
 
 * INPUT
-* A small kick at CODE 19 gives f0 there, from which the code nearest 1 MHz is set. The main
+* A small kick at CODE 15 gives f0 there, from which the code nearest 1 MHz is set. The main
 * kick comes after the supply ripple and gives the passband gain.
 .param find=0.15 find_at=3.8u main=0.8 main_at=11u width=200n
 vinp srcp 0 pwl(0 {incm} {find_at} {incm} {find_at+5n} {incm+find/2} {find_at+width} {incm+find/2}
@@ -24,11 +24,11 @@ stop when time = 6.5u
 stop when time = 11u
 tran 0.25n 15.5u 0 0.25n
 
-* code nearest 1 MHz, f0 squared in proportion to 14 + CODE
+* code nearest 1 MHz, f0 squared in proportion to 7 + CODE
 meas tran first when v(probe2)=0 rise=1 from=4.3u
 meas tran last when v(probe2)=0 rise=2 from=4.3u
 let f0 = 1/(last - first)
-let newcode = floor((14 + 19)*(1e6/f0)^2 - 14 + 0.5)
+let newcode = floor((7 + 15)*(1e6/f0)^2 - 7 + 0.5)
 let newcode = newcode*(newcode gt 0)
 let newcode = newcode - (newcode - 127)*(newcode gt 127)
 print f0 newcode

@@ -1,8 +1,7 @@
 tbpf G_M tail current against CODE
 * Block bench: the tank nodes are held at V_R, where the CMFB holds them, and every cell steers
 * its tail out of tankp, so tankp takes 2.5 tails and tankn gives 2.5 tails. Their sum is the
-* common-mode error. The unit follows the rings' fine bias vbs, so it is held against the unit
-* at CODE 19 with vbs at 0.35 and 0.7 VDD, the ends of its lock level at the three corners.
+* common-mode error. The unit is 3/2 of IBIAS/34 by design.
 
 vdd vdd 0 dc {vdd}
 ibias vdd ibias dc 5u
@@ -10,7 +9,6 @@ cibias ibias 0 1p
 ribias ibias 0 100meg
 ven en 0 dc {vdd}
 vtest test 0 dc 0
-vfine vbs 0 dc 0
 vhigh high 0 dc {vdd}
 vlow low 0 dc 0
 etankp tankp 0 vr 0 1
@@ -25,48 +23,42 @@ vcode6 code6 0 dc 0
 
 xbias ibias en vr vrt vbp ibn vdd 0 tbpf_bias
 xgm high high high high high low low low low low code0 code1 code2 code3 code4 code5 code6
-+ en test ibn vbs tankp tankn vdd 0 tbpf_gm
++ en test ibias ibn tankp tankn vdd 0 tbpf_gm
 
 .control
 let supply = @vdd[dc]
+let unit_ideal = 1.5*5/34
 let worst = 0
-foreach fine 0.35 0.7
-  let level = $fine*supply
-  alter vfine dc = $&level
-  foreach code 19 0 1 2 4 8 16 32 64 127
-    let bits = $code
-    let level = (bits - 2*floor(bits/2))*supply
-    alter vcode0 dc = $&level
-    let level = (floor(bits/2) - 2*floor(bits/4))*supply
-    alter vcode1 dc = $&level
-    let level = (floor(bits/4) - 2*floor(bits/8))*supply
-    alter vcode2 dc = $&level
-    let level = (floor(bits/8) - 2*floor(bits/16))*supply
-    alter vcode3 dc = $&level
-    let level = (floor(bits/16) - 2*floor(bits/32))*supply
-    alter vcode4 dc = $&level
-    let level = (floor(bits/32) - 2*floor(bits/64))*supply
-    alter vcode5 dc = $&level
-    let level = floor(bits/64)*supply
-    alter vcode6 dc = $&level
-    op
-    let tail = 1e6*(-i(etankp) + i(etankn))/5
-    let unit = tail/(14 + bits)
-    if bits = 19
-      set unit_19 = "$&unit"
-    end
-    let error = 100*(unit/$unit_19 - 1)
-    let cm = -1e6*(i(etankp) + i(etankn))
-    echo fine $fine code $code tail_ua $&tail unit_ua $&unit error_pct $&error cm_error_ua $&cm
+foreach code 0 1 2 4 8 15 16 32 64 127
+  let bits = $code
+  let level = (bits - 2*floor(bits/2))*supply
+  alter vcode0 dc = $&level
+  let level = (floor(bits/2) - 2*floor(bits/4))*supply
+  alter vcode1 dc = $&level
+  let level = (floor(bits/4) - 2*floor(bits/8))*supply
+  alter vcode2 dc = $&level
+  let level = (floor(bits/8) - 2*floor(bits/16))*supply
+  alter vcode3 dc = $&level
+  let level = (floor(bits/16) - 2*floor(bits/32))*supply
+  alter vcode4 dc = $&level
+  let level = (floor(bits/32) - 2*floor(bits/64))*supply
+  alter vcode5 dc = $&level
+  let level = floor(bits/64)*supply
+  alter vcode6 dc = $&level
+  op
+  let tail = 1e6*(-i(etankp) + i(etankn))/5
+  let unit = tail/(7 + bits)
+  let error = 100*(unit/unit_ideal - 1)
+  let cm = -1e6*(i(etankp) + i(etankn))
+  echo code $code tail_ua $&tail unit_ua $&unit error_pct $&error cm_error_ua $&cm
 
-    * the row takes the lowest, the highest and the code nearest 1 MHz
-    if (bits = 0) | (bits = 19) | (bits = 127)
-      let worst = worst + (abs(error) - worst)*(abs(error) gt worst)
-    end
+  * the row takes the lowest, the highest and the code nearest 1 MHz
+  if (bits = 0) | (bits = 15) | (bits = 127)
+    let worst = worst + (abs(error) - worst)*(abs(error) gt worst)
   end
 end
 
-* headroom at CODE 127 with the large tails, the last point
+* headroom at CODE 127, the last point
 let half_margin_mv = 1000*@n.xgm.xhalfp.nsg13_lv_pmos[vsat]
 let tail_vds_mv = 1000*v(xgm.xcell0.common)
 let unit_error_pct = worst

@@ -1,7 +1,7 @@
-tbpf leaving test mode at CODE 19 and 127
+tbpf leaving test mode at CODE 15 and 127
 .include ../cells/tbpf.spice
 .include macro.inc
-.param code=19 incm=0.6
+.param code=15 incm=0.6
 
 * INPUT AT REST
 vinp srcp 0 dc {incm}

@@ -15,13 +15,13 @@ from measure.inductance import (error_pct, inductance_from_counts, inductance_fr
 from measure.lock import rising_edges
 from measure.waveform import read_wrdata, uniform, window
 
-CODE = 19
+CODE = 15
 CELLS = 5
-# The unit reference is off with the G_M in test mode, so nothing on the part reads the unit,
-# and the corner of a part under test is not known. L from the counts therefore takes the
-# datasheet's unit at tt with the fine bias in lock at every corner, and the unit's spread over
-# the corners (0.156 to 0.166 uA) is part of the error that the row judges.
-TAIL_UNIT = 0.157e-6
+# The G_M's unit reference sets the tail unit from the pin current alone, 3/2 of the bias
+# block's device current IBIAS/34 at every corner, and the tail is 7 + CODE units.
+IBIAS = 5e-6
+TAIL_UNIT = 1.5 * IBIAS / 34
+FIXED_UNITS = 7
 REF_PERIOD = 62.5e-9
 COUNT_WINDOW = 256 * REF_PERIOD
 DRAIN_LIMIT = 16 * REF_PERIOD
@@ -201,8 +201,8 @@ def main():
     # L FROM THE COUNTS AND THE TAIL CODE
     try:
         kvco = kvco_from_counts(count_low, count_high, step, COUNT_WINDOW)
-        l_count = inductance_from_counts(kvco, (14 + CODE) * TAIL_UNIT, CELLS)
-        unit_implied = tail_from_inductance(kvco, ramp["inductance"], CELLS) / (14 + CODE)
+        l_count = inductance_from_counts(kvco, (FIXED_UNITS + CODE) * TAIL_UNIT, CELLS)
+        unit_implied = tail_from_inductance(kvco, ramp["inductance"], CELLS) / (FIXED_UNITS + CODE)
         error = error_pct(l_count, ramp["inductance"])
     except ValueError as failure:
         fail(str(failure))

@@ -1,8 +1,8 @@
 tbpf test mode: tank common mode and L from the current ramp, whole circuit
 .include ../cells/tbpf.spice
 .include macro.inc
-* CODE 19 is the code nearest 1 MHz at the typical corner, where the filter is used.
-.param code=19 incm=0.6 cm_guess=0.5
+* CODE 15 is the code nearest 1 MHz at the typical corner, where the filter is used.
+.param code=15 incm=0.6 cm_guess=0.5
 
 * INPUT AT REST
 vinp srcp 0 dc {incm}

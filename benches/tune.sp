@@ -24,11 +24,11 @@ stop when time = 12.15u
 stop when time = 16.95u
 tran 0.25n 20.2u 0 0.25n
 
-* code nearest 1 MHz, from f0 at the lowest code and f0 squared in proportion to 14 + CODE
+* code nearest 1 MHz, from f0 at the lowest code and f0 squared in proportion to 7 + CODE
 meas tran first when v(probe2)=0 rise=1 from=4.7u
 meas tran last when v(probe2)=0 rise=2 from=4.7u
 let f0low = 1/(last - first)
-let newcode = floor(14*(1e6/f0low)^2 - 14 + 0.5)
+let newcode = floor(7*(1e6/f0low)^2 - 7 + 0.5)
 let newcode = newcode*(newcode gt 0)
 let newcode = newcode - (newcode - 127)*(newcode gt 127)
 print newcode

@@ -9,6 +9,6 @@ xcore outp outn vr vb vbs vbp en ref test xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 x
 + pd run tapp0 tapp1 tapp2 tapp3 tapp4 tapn0 tapn1 tapn2 tapn3 tapn4 vdd vss tbpf_core
 xloop pd en vb vbs vdd vss tbpf_loop
 xgm xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4 code0 code1 code2 code3 code4 code5 code6
-+ run test ibn vbs outp outn vdd vss tbpf_gm
++ run test ibias ibn outp outn vdd vss tbpf_gm
 xtestsw vtest vrt test outp outn vdd vss tbpf_testsw
 .ends

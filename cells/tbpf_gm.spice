@@ -25,7 +25,7 @@ cwireoff off vss 3f                                 $ estimated wire load
 
 * G_M
 .subckt tbpf_gm xor0 xor1 xor2 xor3 xor4 xorb0 xorb1 xorb2 xorb3 xorb4
-+ code0 code1 code2 code3 code4 code5 code6 en test ibn vbs tankp tankn vdd vss
++ code0 code1 code2 code3 code4 code5 code6 en test ibias ibn tankp tankn vdd vss
 
 * ENABLE, low in test mode
 xenbp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -37,36 +37,14 @@ xonn2 on test vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffp off on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffn off on vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* UNIT REFERENCE
-* L = pi/(K_VCO I_tail M), and K_VCO falls 2.8 to 1 from fast, cold and low passives to slow, hot
-* and high passives, where the PLL raises the fine bias to hold the rings at 16 MHz. The unit
-* therefore takes a fixed share from IBIAS and a share that follows vbs through a degenerated
-* NMOS, whose V_GS also falls with temperature. With vbs in lock the unit is 0.157 uA at tt,
-* 0.072 uA at ff, 1.08 V, -40 C and 0.21 uA at ss, 1.08 V, 125 C.
-xconst pref ibn constx vss sg13_lv_nmos w=0.5u l=4u m=6         $ 0.88 uA, 6 units of IBIAS/34
-xconston constx on vss vss sg13_lv_nmos w=1u l=0.13u
-* vbs moves with the supply ripple that the PLL cancels in the rings. A tail that followed it at
-* 1 MHz would scale the tank's DC differential current into the passband, so the track gate sits
-* behind a 0.5 us pole.
-xfilter vbs fine vss rppd w=0.5u l=960u b=0                     $ 500 kOhm
-xfiltercap fine vss cap_cmim w=25.8u l=25.8u                    $ 1 pF
-xtrack pref fine track vss sg13_lv_nmos w=2u l=2u               $ 1.3 uA at tt
-xtrackres track trackx vss rppd w=0.5u l=384u b=0               $ 200 kOhm
-xtrackon trackx on vss vss sg13_lv_nmos w=1u l=0.13u
-xprefdiode pref pref vdd vdd sg13_lv_pmos w=2u l=4u m=16           $ low V_SG, so xtrack keeps its V_DS at slow and hot
-xprefoff pref on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xprefcopy unit pref vdd vdd sg13_lv_pmos w=2u l=4u m=15          $ 15 of 16, for the unit at tt
-xunit unit unit vss vss sg13_lv_nmos w=0.5u l=4u m=14           $ 14 units, the DAC's reference
-xunitoff unit off vss vss sg13_lv_nmos w=0.15u l=0.13u
-
 * DAC CASCODE BIAS
-* vcas sits one cascode V_GS above a unit diode at the unit density, so the DAC sinks see the
-* drain voltage of the unit diodes. The stack takes its current from a sink cascoded by vcas
-* itself, and xgenstart carries that sink while vcas is still low. vcas is held at vss while
-* the G_M is off, which turns the whole DAC off.
-xgensink genmid unit vss vss sg13_lv_nmos w=0.5u l=4u m=8
-xgencascode genx vcas genmid vss sg13_lv_nmos w=0.3u l=4u m=8
-xgenstart genx unit genmid vss sg13_lv_nmos w=1u l=1u
+* vcas sits one cascode V_GS above a diode at the unit density, so the DAC sinks see the drain
+* voltage of the unit diodes. The stack takes its current from ibn copies cascoded by vcas itself,
+* and xgenstart carries them while vcas is still low. vcas is held at vss while the G_M is off,
+* which turns the whole DAC and the unit reference off.
+xgensink genmid ibn vss vss sg13_lv_nmos w=0.5u l=4u m=12      $ 1.76 uA, 8 units
+xgencascode genx vcas genmid vss sg13_lv_nmos w=0.3u l=4u m=12
+xgenstart genx ibn genmid vss sg13_lv_nmos w=1u l=1u
 xgenon pgen on genx vss sg13_lv_nmos w=1u l=0.13u
 xgenp pgen pgen vdd vdd sg13_lv_pmos w=1u l=4u
 xgenpoff pgen on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
@@ -76,9 +54,25 @@ xcasunit casmid casmid vss vss sg13_lv_nmos w=0.5u l=4u m=8
 xcasoff vcas off vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcasmidoff casmid off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* TAIL DAC, (14 + CODE) units
-xfixed fixedmid unit vss vss sg13_lv_nmos w=0.5u l=4u m=14
-xfixedc vgp vcas fixedmid vss sg13_lv_nmos w=0.3u l=4u m=14
+* UNIT REFERENCE
+* L from the test-mode counts is pi/(K_VCO (7 + CODE) I_u M), so I_u is fixed by IBIAS alone.
+* 53 copies of the bias block's ibn device feed a PMOS mirror into 35 unit diodes, so the DAC's
+* unit is 53/35 IBIAS/34 at every corner, 1 % above the tail unit of 3/2 IBIAS/34 = 0.221 uA,
+* because the tail mirror loses 1 to 2.5 % at slow; the delivered unit then falls within -2.8 to
+* +2.3 % of 0.221 uA over the corners. The copies' cascode is the bias block's own, on the pin,
+* so their drains sit at its diodes' drain voltage. K_VCO spans 2.85 to 1 over the corners, so
+* the DAC spans 7 to 134 units. In test mode xprefoff takes the copies' current.
+xconst constm ibn vss vss sg13_lv_nmos w=0.5u l=4u m=53          $ 7.8 uA
+xconstc pref ibias constm vss sg13_lv_nmos w=0.5u l=2u m=53
+xprefdiode pref pref vdd vdd sg13_lv_pmos w=2u l=8u m=12         $ long, as the copy's drain sits 0.1 to 0.7 V lower
+xprefoff pref on vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xprefcopy unit pref vdd vdd sg13_lv_pmos w=2u l=8u m=12
+xunit unit unit vss vss sg13_lv_nmos w=0.5u l=4u m=35           $ 35 units, the DAC's reference
+xunitoff unit off vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* TAIL DAC, (7 + CODE) units
+xfixed fixedmid unit vss vss sg13_lv_nmos w=0.5u l=4u m=7
+xfixedc vgp vcas fixedmid vss sg13_lv_nmos w=0.3u l=4u m=7
 xu0 m0 unit vss vss sg13_lv_nmos w=0.5u l=4u m=1
 xu1 m1 unit vss vss sg13_lv_nmos w=0.5u l=4u m=2
 xu2 m2 unit vss vss sg13_lv_nmos w=0.5u l=4u m=4
@@ -115,17 +109,17 @@ xd6 s6 code6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * PMOS MIRROR
 * Long devices, because the copy's drain sits up to 0.85 V away from the diode's.
-xdiodep vgp vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32      $ V_SG 0.59 V at slow, CODE 127
+xdiodep vgp vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32
 xoffgp vgp on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xcopy vgc vgp vdd vdd sg13_lv_pmos w=3u l=6u m=32
+xcopy vgc vgp vdd vdd sg13_lv_pmos w=3u l=6u m=16       $ half, to save power at the top code
 
 * TAIL REFERENCE
-* The stack's cascode is four times as wide as a tail's, so the tails' side nodes sit below vgn
-* and their cascodes keep 158 mV of V_DS at slow, CODE 127. xrefsteer carries the drop of an
-* on steering switch into the stack.
-xdiodec vgc vgc refx vss sg13_lv_nmos w=8u l=1u m=16
-xrefsteer refx vdd vgn vss sg13_lv_nmos w=8u l=0.13u
-xdioden vgn vgn vss vss sg13_lv_nmos w=8u l=8u m=4
+* The stack carries half a tail's current in a cascode twice as wide, so the tails' side nodes
+* sit below vgn and their cascodes keep their V_DS at slow, CODE 127. xrefsteer carries the drop
+* of an on steering switch into the stack.
+xdiodec vgc vgc refx vss sg13_lv_nmos w=8u l=1u m=8
+xrefsteer refx vdd vgn vss sg13_lv_nmos w=4u l=0.13u
+xdioden vgn vgn vss vss sg13_lv_nmos w=8u l=8u m=2         $ I_tail/2
 xoffgc vgc off vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoffgn vgn off vss vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -147,25 +141,25 @@ xcell3 xor3 xorb3 vgn vgc tankp tankn vss tbpf_gm_cell
 xcell4 xor4 xorb4 vgn vgc tankp tankn vss tbpf_gm_cell
 
 * CODE-SCALED LOSS
-* The rings give the gyrator a conductance that moves with code and corner, and with the G_M cell's
-* common node held still it is small or negative. The fixed branch sets Q near 1 MHz, and the
-* switched branches add loss with CODE, so that the top code stays below Q 20. Bits 5 and 6 take a
-* larger unit, because the rings' own conductance falls with code most at slow. They are resistors,
-* because a diode pair would compress within 80 mV. Each branch is split at a switch on the tank
-* common mode. Codes below 8 switch nothing, as a unit there would be an 11 MOhm resistor.
-xlossfp tankp lossf vss rppd w=0.5u l=307u b=0               $ 3.2 uS, fixed
-xlossfn lossf tankn vss rppd w=0.5u l=307u b=0
-xloss3p tankp loss3p vss rppd w=0.5u l=2674.6u b=0           $ 8 units of 0.046 uS
-xloss3n loss3n tankn vss rppd w=0.5u l=2674.6u b=0
+* The loop delay gives the tank a negative conductance in proportion to I_tail, largest at slow and
+* cold, so the switched branches add about as much loss with every unit of CODE. The fixed branch
+* sets Q near 1 MHz. Bit 6 takes a larger unit, because the negative conductance grows with f0
+* squared and the top codes at slow ring highest. They are resistors, because a diode pair would compress within 80 mV. Each
+* branch is split at a switch on the tank common mode. Codes below 8 switch nothing, as a unit
+* there would be a 6 MOhm resistor.
+xlossfp tankp lossf vss rppd w=0.5u l=545.8u b=0             $ 1.8 uS, fixed
+xlossfn lossf tankn vss rppd w=0.5u l=545.8u b=0
+xloss3p tankp loss3p vss rppd w=0.5u l=769.0u b=0             $ 8 units of 0.16 uS
+xloss3n loss3n tankn vss rppd w=0.5u l=769.0u b=0
 xswitch3 loss3p loss3n code3 vdd vss tbpf_gm_switch
-xloss4p tankp loss4p vss rppd w=0.5u l=1337.3u b=0           $ 16 units
-xloss4n loss4n tankn vss rppd w=0.5u l=1337.3u b=0
+xloss4p tankp loss4p vss rppd w=0.5u l=384.5u b=0             $ 16 units
+xloss4n loss4n tankn vss rppd w=0.5u l=384.5u b=0
 xswitch4 loss4p loss4n code4 vdd vss tbpf_gm_switch
-xloss5p tankp loss5p vss rppd w=0.5u l=452.4u b=0            $ 32 units of 0.068 uS
-xloss5n loss5n tankn vss rppd w=0.5u l=452.4u b=0
+xloss5p tankp loss5p vss rppd w=0.5u l=192.3u b=0             $ 32 units
+xloss5n loss5n tankn vss rppd w=0.5u l=192.3u b=0
 xswitch5 loss5p loss5n code5 vdd vss tbpf_gm_switch
-xloss6p tankp loss6p vss rppd w=0.5u l=226.2u b=0            $ 64 units of 0.068 uS
-xloss6n loss6n tankn vss rppd w=0.5u l=226.2u b=0
+xloss6p tankp loss6p vss rppd w=0.5u l=80.9u b=0              $ 64 units of 0.19 uS
+xloss6n loss6n tankn vss rppd w=0.5u l=80.9u b=0
 xswitch6 loss6p loss6n code6 vdd vss tbpf_gm_switch
 
 * WIRES

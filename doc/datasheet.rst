@@ -6,11 +6,12 @@ position sensor. It is a parallel RLC tank whose inductor is time-based: each ta
 control share of a five-stage current-starved ring, five XOR gates on matching taps turn the
 rings' phase difference into PWM, and five switched G_M cells return it to the tank as current.
 The inductance is L = pi / (K_VCO I_tail M) with M = 5, so the 7-bit code CODE, which sets
-I_tail = (14 + CODE) I_u, tunes f0 in proportion to sqrt(14 + CODE). A Type-I PLL locks a
+I_tail = (7 + CODE) I_u, tunes f0 in proportion to sqrt(7 + CODE). A Type-I PLL locks a
 replica ring to the 16 MHz reference and sets the rings' fine bias, so the ring frequency follows
-REF rather than the process. K_VCO still moves with process, temperature and the passives, and
-the tail unit I_u follows the same fine bias, so K_VCO I_u and the tuning range hold across the
-corners.
+REF rather than the process. K_VCO still moves with process, temperature and the passives, by
+2.85 to 1 over the specification's ranges. The tail unit I_u is 3/2 IBIAS/34 at every corner, so
+L follows from K_VCO, IBIAS and CODE, and the code's span of 7 to 134 units covers K_VCO's
+spread.
 
 This is the first datasheet. Nothing is drawn yet, so every transistor figure is from the
 schematic with estimated wire loads, and none is extracted. Each figure names the run that made
@@ -30,7 +31,7 @@ OUTP, OUTN      output     tank nodes, up to 0.5 pF load each
 REF             input      16 MHz CMOS reference
 IBIAS           input      5 uA into the pin
 EN              input      enable; low stops the rings and resets the PLL filter and counter
-CODE[6:0]       input      G_M tail code, I_tail = (14 + CODE) x I_u, I_u set by the fine bias
+CODE[6:0]       input      G_M tail code, I_tail = (7 + CODE) x I_u, I_u = 3/2 IBIAS/34 (0.221 uA)
 TEST            input      test mode: G_M and CMFB off, OUTP on VTEST, OUTN on a V_R replica.
                            With VTEST away from OUTN's level as TEST falls, the tank rings
                            down from the difference it held

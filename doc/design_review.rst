@@ -22,7 +22,7 @@ First review
    * - 1
      - Slow corner, K_VCO 6 MHz/V, C at wcs: the top of a 6-bit code reached only 1.50 MHz.
      - blocks f0_high
-     - 7-bit code, I_tail = (14 + CODE) I_u, built in the G_M tail DAC
+     - 7-bit code, I_tail = (7 + CODE) I_u, built in the G_M tail DAC
      - tune at every corner: f0_high 2.08 MHz at tt and 1.68 MHz at slow, not measured at
        fast (CI run of 513829a, schematic). Open, on the pending list.
    * - 2

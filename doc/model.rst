@@ -23,7 +23,7 @@ decoupling capacitors after EN.
 Tap k of a ring is high while frac(phi + 0.4 k) < 0.5, since each tap is the previous one
 inverted a tenth of a cycle later. XOR k compares tap k of the two rings, and G_M cell k puts
 -I_tail/2 into tankp and +I_tail/2 into tankn while its XOR is high, and the opposite while it
-is low, with I_tail = (14 + CODE) * I_u. At rest ring P leads ring N by a quarter cycle and every
+is low, with I_tail = (7 + CODE) * I_u. At rest ring P leads ring N by a quarter cycle and every
 XOR has 50 % duty. A small lead dphi adds 2 dphi to each duty, so the five cells return
 -2 M I_tail K_VCO times the integral of the differential tank voltage, which is the inductor
 L = pi / (K_VCO,rad * I_tail * M). L is not a parameter. The G_M current reaches the tank
@@ -130,7 +130,7 @@ corner it runs three decks through the corner's header and netlist:
 - benches/model_ringdown.sp: the whole circuit, one differential kick of 0.8 V for 200 ns at
   2.8 us, to 7.4 us.
 
-It then picks the code nearest 1 MHz from f0 squared in proportion to 14 + CODE with the
+It then picks the code nearest 1 MHz from f0 squared in proportion to 7 + CODE with the
 extracted K_VCO, tail unit and C_T, runs the transistor ring-down at that code, and fits f0 and Q
 over the tank swing from 40 to 20 mV after a moving average over one REF period. The model runs
 the same kick in Icarus and in Verilator and is fitted the same way. Settling is taken from EN

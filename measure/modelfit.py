@@ -9,7 +9,7 @@ from measure.tone import tone
 from measure.waveform import window
 
 CELLS = 5
-FIXED_UNITS = 14
+FIXED_UNITS = 7
 LAST_CODE = 127
 SOURCE_OHM = 500.0
 LOSS_BITS = (3, 4, 5, 6)
@@ -116,7 +116,7 @@ def tank_figures(record, tone_current=TANK_TONE_A):
 
     The differential tone is a sine of tone_current, half into tankp and half out of tankn,
     and its admittance is that current over the tank difference. The tail unit is the
-    difference of the held node currents of circuit A, five tails, over 14 + CODE units.
+    difference of the held node currents of circuit A, five tails, over FIXED_UNITS + CODE units.
     """
     t = record["time"]
     current = tone_current / 2 * cmath.exp(-0.5j * math.pi)

@@ -29,12 +29,13 @@ crossed: cosim
 	done
 
 # INTEGRATION LADDER
-# Outside CI. The ringdown bench at each rung and kick phase, at the codes nearest 1 MHz that tune
-# found in the CI run of 9d9d610 and at both ends. Results in doc/accuracy.rst with the run.
+# Outside CI. The ringdown bench at each rung and kick phase, at the codes nearest 1 MHz (tt from
+# the ringdown at rung 2, slow and fast scaled from the tail current that the CI run of 9d9d610
+# found there) and at both ends. Results in doc/accuracy.rst with the run.
 ACCURACY_CORNERS := tt slow fast
-ACCURACY_CODES_tt := 0,18,127
-ACCURACY_CODES_slow := 0,25,127
-ACCURACY_CODES_fast := 0,21,127
+ACCURACY_CODES_tt := 0,15,127
+ACCURACY_CODES_slow := 0,22,127
+ACCURACY_CODES_fast := 0,18,127
 ACCURACY_RUNGS := 0,1,2
 ACCURACY_PHASES := 0,1,2,3
 ACCURACY_JOBS := 4
@@ -55,7 +56,7 @@ accuracy-rows:
 	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow --at code=127 --at rung=2 --out build/signoff/rows_q127_slow
 	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow_cold_high --at code=127 --at rung=2 \
 		--out build/signoff/rows_q127_slow_cold_high
-	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner tt --at code=18 --at rung=2 --out build/signoff/rows_q18_tt
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner tt --at code=15 --at rung=2 --out build/signoff/rows_q15_tt
 
 crossed-testmode: cosim
 	@for corner in fast_cold_low slow_hot_high; do \

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure.compression import compression_point
-from measure.modelfit import settle_time
+from measure.modelfit import FIXED_UNITS, settle_time
 from measure.ringdown import Q_BAND, fit_band
 from measure.spectrum import spurs
 from measure.tone import tone
@@ -67,7 +67,7 @@ def ringdown(t, v):
 
 def f0_at(summary, code):
     return float(summary["figures"]["f0_model_mhz"]) * 1e6 * math.sqrt(
-        (14 + code) / (14 + summary["code_1mhz"]))
+        (FIXED_UNITS + code) / (FIXED_UNITS + summary["code_1mhz"]))
 
 
 def sweep(corner, folder, summary):

@@ -24,6 +24,7 @@ module tbpf_model #(
     // The loop delay is set from the tank's net loss in the transistor ring-down that the model
     // bench runs, because the delay from the loop_delay bench still moves with its fit window.
     // The row model_f0 therefore compares f0 alone, and Q matches by construction.
+    parameter real FIXED_UNITS    = 7.0,       // tail units at CODE 0, tbpf_gm
     parameter real I_UNIT_A       = 0.1462e-6, // tail unit at CODE 0, model_tank bench, tt
     parameter real I_UNIT_TOP_A   = 0.1454e-6, // tail unit at CODE 127, model_tank bench, tt
     parameter real TAU_LOOP_S     = 10.36e-9,  // model bench ring-down at CODE 20, tt
@@ -149,7 +150,7 @@ module tbpf_model #(
     // CODE
     // The unit current moves slightly with code, so it is interpolated between the ends.
     function automatic real tail_current(input logic [6:0] value);
-        return (14.0 + value) * (I_UNIT_A + (I_UNIT_TOP_A - I_UNIT_A) * value / 127.0);
+        return (FIXED_UNITS + value) * (I_UNIT_A + (I_UNIT_TOP_A - I_UNIT_A) * value / 127.0);
     endfunction
 
     function automatic real code_loss(input logic [3:0] bits);

@@ -2,7 +2,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.modelfit import (RING_DV, TANK_WINDOWS, block_parameters, code_nearest,
+from measure.modelfit import (FIXED_UNITS, RING_DV, TANK_WINDOWS, block_parameters, code_nearest,
                               ring_figures, settle_time, tank_capacitance, tank_figures, unit_at)
 
 STEP = 0.1e-9
@@ -96,7 +96,7 @@ def tank_record(tone_current=2e-6):
         voltage = tone_current / 2 * np.exp(-0.5j * np.pi) / admittance
         difference[inside] = np.real(voltage * np.exp(1j * omega * t[inside]))
         source[inside] = difference[inside] / 2 * 500 / (R_IN + 500)
-        tails[inside] = 5 * UNITS[code] * (14 + code)
+        tails[inside] = 5 * UNITS[code] * (FIXED_UNITS + code)
         start = stop
     return {"time": t, "v(tankp)": 0.5 + difference / 2, "v(tankn)": 0.5 - difference / 2,
             "v(inp)": 0.6 + source, "i(etankpa)": -tails / 2 + 1e-6,
@@ -157,13 +157,13 @@ def test_block_parameters():
 
 
 def test_code_nearest():
-    # (2 pi 1 MHz)^2 10 pF / (2 8 MHz/V 5 0.15 uA) is 32.9 units, so CODE 19
-    assert code_nearest(8e6, 0.15e-6, 10e-12, 1e6) == 19
-    assert code_nearest(16e6, 0.15e-6, 10e-12, 1e6) == 2
-    assert code_nearest(8e6, 0.15e-6, 10e-12, 3e6) == 127
-    assert code_nearest(8e6, 0.15e-6, 10e-12, 0.3e6) == 0
+    # (2 pi 1 MHz)^2 10 pF / (2 8 MHz/V 5 0.2206 uA) is 22.4 units, so CODE 15
+    assert code_nearest(8e6, 0.2206e-6, 10e-12, 1e6) == 15
+    assert code_nearest(16e6, 0.2206e-6, 10e-12, 1e6) == 4
+    assert code_nearest(8e6, 0.2206e-6, 10e-12, 3e6) == 127
+    assert code_nearest(8e6, 0.2206e-6, 10e-12, 0.3e6) == 0
     with pytest.raises(ValueError):
-        code_nearest(-8e6, 0.15e-6, 10e-12, 1e6)
+        code_nearest(-8e6, 0.2206e-6, 10e-12, 1e6)
 
 
 def tone(start, tau, t_end=40e-6):

@@ -163,7 +163,7 @@ minutes). testmode runs outside CI.
 | REF | input | 16 MHz CMOS reference |
 | IBIAS | input | 5 uA into the pin |
 | EN | input | enable; low resets the PLL filter and stops the rings |
-| CODE[6:0] | input | G_M tail code, I_tail = (14 + CODE) x I_u, where the unit I_u follows the PLL's fine bias so that K_VCO I_u holds over the corners |
+| CODE[6:0] | input | G_M tail code, I_tail = (7 + CODE) x I_u, with the unit I_u = 3/2 IBIAS/34 (0.221 uA) at every corner |
 | TEST | input | test mode: G_M and CMFB off, tankp on VTEST and tankn on a V_R replica; when it falls, ring N rests for over 100 ns and restarts about a quarter period after ring P. With VTEST away from OUTN's level as TEST falls, the tank rings down from the difference it held |
 | VTEST | input | test voltage for ring P's control |
 | START | input | starts a 256-cycle count window (counter) |
