@@ -9,7 +9,7 @@ from measure.response import kick_transfer
 from measure.ringdown import Q_BAND, fit_band
 from measure.waveform import period_average, read_wrdata, window
 
-MAIN_AT = 8e-6
+MAIN_AT = 10e-6
 REF_PERIOD = 62.5e-9
 SETTLE = 0.5e-6
 LEFTOVER = 0.1

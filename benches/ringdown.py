@@ -19,7 +19,9 @@ source = record["v(srcp)"] - record["v(srcn)"]
 
 # RING-DOWN
 # The same fit as tune's, from just after the kick's end to the end of the record.
-ends = rising_edges(t, -source, -0.5 * source.max())
+# The kick may be either sign; its end is where the source falls back through half its size.
+kick = source if source.max() >= -source.min() else -source
+ends = rising_edges(t, -kick, -0.5 * kick.max())
 if ends.size != 1:
     raise SystemExit(f"found {ends.size} kick ends in the source, expected 1")
 smooth_t, smooth_v = period_average(*window(t, differential, ends[0] + AFTER_KICK, t[-1]), REF_PERIOD)

@@ -77,18 +77,22 @@ Q at CODE 127 at most 30 at slow and slow_cold_high (ss, 1.32 V, -40 C, wcs), an
 q_1mhz_resolved, Q at the code nearest 1 MHz at least 10 at tt. ``make accuracy-rows`` runs
 them. Note that ``signoff sim`` judges each run against both rows, so only the row whose code
 and corner the run has applies. Figures from ``signoff sim benches/accuracy.toml ringdown`` on
-the schematic of 9d9d610's circuit (commit f46489d):
+the schematic of commit b983410 (2026-12-23):
 
-=====================  ====  ============  ========  ==========
+=====================  ====  ============  ========  ============
 row, corner            CODE  Q             f0 (MHz)  status
-=====================  ====  ============  ========  ==========
-q_max_resolved, slow   127   39.9          1.914     missed
-q_max_resolved,        127   46.7          1.999     missed
+=====================  ====  ============  ========  ============
+q_max_resolved, slow   127   26.9          2.126     met
+q_max_resolved,        127   10.3          2.173     met
 slow_cold_high
-q_1mhz_resolved, tt    18    9.70          1.005     missed
-=====================  ====  ============  ========  ==========
+q_1mhz_resolved, tt    15    11.97         0.999     met
+=====================  ====  ============  ========  ============
 
-At slow_cold_high the tank is still ringing from start-up when the kick comes, so the fit spans
-12 to 10 mV rather than 40 to 20 mV. A fixed tail unit with more code-scaled loss met all three
-(24.9, 12.3 and 11.1 at CODE 15) but broke the start-up, and is not in the circuit (Design
-failures, "A tail unit on the fine bias misses the highest Q and L from the counts").
+CODE 15 is the code nearest 1 MHz at tt at this step; CODE 16 reads Q 10.12 at 1.021 MHz, as bit
+4 of the code-scaled loss switches in there. At slow_cold_high the tank still rings at about
+20 mV from start-up when the kick comes. The row's kick of +0.65 V cancels most of that ring, and
+the fit of the 10 mV left beside the G_M's 80 MHz ripple was refused (fit error 1.2 mV, over 10 %
+of 9.7 mV), so ``make accuracy-rows`` kicks with -0.65 V there. The post then took a kick of
+positive sign alone and stopped on that run; its figure above is from the post, changed to take
+either sign, run on the run's record (``SIGNOFF_DIR=... python3 benches/ringdown.py``), and
+``signoff sim`` has not judged it.

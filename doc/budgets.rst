@@ -9,26 +9,23 @@ column was run with ``--corner`` set to that corner.
 G_M tail current against CODE
 -----------------------------
 Bench ``tail``: tbpf_bias and tbpf_gm, tank nodes held on V_R, every cell steering its tail
-out of tankp. The unit follows the rings' fine bias vbs, so the bench holds vbs at 0.35 and
-0.7 VDD, the ends of its lock level at the three corners, and prints the largest error of the
-unit at CODE 0 and 127 against the unit at CODE 19, held to 3 % by the project's row
-tail_unit, with the half-tail PMOS's margin to saturation, the tail's V_DS and the unit at
-CODE 127 for vbs at 0.7 VDD. Figures from ``signoff sim signoff/tbpf.toml tail --corner C`` on
-the schematic of commit 9d9d610.
+out of tankp. It prints the largest error of the unit at CODE 0, 15 and 127 against
+3/2 IBIAS/34 = 0.221 uA, held to 3 % by the project's row tail_unit, with the half-tail PMOS's
+margin to saturation, the tail's V_DS and the unit at CODE 127. Figures from
+``signoff sim signoff/tbpf.toml tail --corner C`` on the schematic of commit b983410.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          slow        fast
 ==============================  ==========  ==========  ==========
-Unit error, worst code (%)      0.54        0.64        1.87
-Half-tail margin (mV)           352.5       284.8       392.5
-Tail V_DS at CODE 127 (mV)      330         357         314
-Unit at vbs = 0.7 VDD (uA)      0.223       0.165       0.288
+Unit error, worst code (%)      0.56        2.68        2.34
+Half-tail margin (mV)           361.6       260.7       448.9
+Tail V_DS at CODE 127 (mV)      325         383         277
+Unit at CODE 127 (uA)           0.2206      0.2147      0.2235
 ==============================  ==========  ==========  ==========
 
-With vbs at the level the PLL finds in lock, the unit is 0.157, 0.167 and 0.157 uA at tt, slow
-and fast, against IBIAS/34 = 0.147 uA. The kvco bench gave that level (0.577, 0.757 and
-0.436 V), and the tail deck was run once at each with vbs held there. The first cut's DAC was
-30 % high at CODE 0 at tt and 45 % at fast.
+The DAC's own unit is 53/35 IBIAS/34, 1 % above 0.221 uA, because the tail mirror after it
+loses 1 to 2.5 % at slow (the G_M cell's comments). At fast the error is largest at CODE 0
+(+2.3 %) and falls below zero between CODE 2 and 4; its cause is not measured.
 
 Ring K_VCO from the tank input
 ------------------------------

@@ -241,12 +241,14 @@ Open and doubtful figures
 Q and the integration
     The sign-off integration does not resolve the gyrator's Q. At 0.25 ns steps a single fit
     moves by about 8 % with the kick's timing against REF, and at slow it reads Q at the top code
-    about 40 % low. Ring-downs at 0.05 ns steps (rung 2 of the integration ladder, one kick,
-    ``make accuracy-rows``, schematic, commit f46489d) read Q 39.9 at CODE 127 at slow and 46.7
-    at ss, 1.32 V, -40 C, so the highest Q misses the specification's 30 there, and Q 9.70 at
-    CODE 18 at tt, below its 10. The ladder at tt (the document "Integration accuracy") has not
-    converged, so these figures carry a few percent of integration error. Q at the other codes
-    and corners has not been run at a resolving step.
+    low. Ring-downs at 0.05 ns steps (rung 2 of the integration ladder, one kick,
+    ``make accuracy-rows``, schematic, commit b983410) read Q 26.9 at CODE 127 at slow, against
+    the specification's 30, and 11.97 at CODE 15 (0.999 MHz) at tt, against its 10; CODE 16
+    (1.021 MHz) reads 10.12 there. At ss, 1.32 V, -40 C Q at CODE 127 reads 10.3 (the document
+    "Integration accuracy"). The ladder
+    at tt (the document "Integration accuracy") has not converged, so these figures carry a few
+    percent of integration error. Q at the other codes and corners has not been run at a
+    resolving step.
 
 Supply rejection
     The supply bench's figures are its own floor and not the circuit's: the tank's ringing after
@@ -261,12 +263,11 @@ Supply rejection
     two signal rings 94 to 143 kHz/V apart at tt over three mismatch samples, where the plan
     allows 20 kHz/V.
 
-Test mode at the crossed corners
-    L from the test-mode counts misses the specification's 10 % at ff, 1.08 V, -40 C (55.8 %)
-    and ss, 1.32 V, 125 C (45.3 %) (``make crossed-testmode``, schematic, commit f46489d). The
-    tail unit follows the PLL's fine bias, which the counts do not give, so L from the counts
-    takes the unit at tt, 0.157 uA, while the ramp implies 0.0695 and 0.228 uA at those
-    crossings.
+Test mode
+    testmode runs outside CI. L from the test-mode counts agrees with L from the ramp within
+    1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17 and 1.18 % at ff, 1.08 V, -40 C and ss,
+    1.32 V, 125 C (``make testmode``, ``make crossed-testmode``, schematic, commit b983410), with
+    the tail unit taken as 3/2 IBIAS/34 = 0.221 uA at every corner.
 
 Compression
     Not measured. The compress bench does not yet trust its small-signal reference, because the

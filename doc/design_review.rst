@@ -252,7 +252,7 @@ measured antiphase twins. Statuses cite the run that covers each item.
        reached 1.38 MHz.
      - blocks lock, f0_high inside the ranges
      - a tail that holds f0 at the top code
-     - The tail unit follows the fine bias (9d9d610), and the range holds at all seven
+     - A fixed tail unit over 7 + CODE units (b983410); the range holds at all seven
        crossings (document "Crossed corners"). The lock is open (crossed_fast_hot_low).
    * - 20
      - bandpass at slow refused the find kick's ring.
@@ -319,7 +319,7 @@ Later findings
      - misses f0 rows inside the ranges
      - Tail unit follows the PLL's fine bias.
      - make crossed, seven crossings (document "Crossed corners"). Met.
-   * - Unit on the fine bias: Q at CODE 127 39.9 at slow at 0.05 ns; L from counts 55.8 % off.
+   * - Unit on fine bias: Q127 39.9 at slow, 0.05 ns; L from counts 55.8 % off.
      - misses q_max, l_count
-     - Fixed unit of 3 IBIAS/68 tried, reverted for start-up.
-     - make accuracy-rows, crossed-testmode. Open.
+     - Fixed unit 3/2 IBIAS/34 via cascoded mirror; DAC 7 + CODE.
+     - accuracy-rows, crossed-testmode: 26.9, 10.3; 1.18 %. Met.

@@ -724,6 +724,45 @@ at 3.9 us. The fixed unit can come back only with all three together (ibn from b
 faster cascode-bias generator, and the tail stack at a full tail's current or a start-up boost
 on vgn), and with tune, model and bandpass run at the three corners before CI.
 
+Fix (commit b983410): the DAC stays on its own unit node, as on 9d9d610, and that node takes a
+fixed share of IBIAS, so ibn gains 65 gate loads instead of 402. 53 copies of the bias block's
+ibn device, cascoded from the pin as the bias block's own copies are, feed a PMOS mirror (w 2 um,
+l 8 um) into 35 unit diodes: the DAC unit is 53/35 IBIAS/34, 1 % above the tail unit of
+3/2 IBIAS/34, because the tail mirror itself loses 1 to 2.5 % at slow. The DAC's cascode bias
+takes its current from 12 ibn copies, so it does not wait on the unit node. The bias block and
+the CMFB are 9d9d610's. The first cut cascoded the copies from vcas and read +4.1 % at fast,
+CODE 0: their drains sat 75 mV above the bias diodes' (0.246 against 0.171 V), which put the
+copies 3.5 % high; on the pin's cascode they sit at the diodes' level. Bit 6 of the
+code-scaled loss then went from 0.16 to 0.19 uS a unit, as Q at CODE 127 at slow read 28.9 at
+rung 2 with 0.16.
+
+With the fix (schematic, ``signoff sim``): tail unit within -2.8 to +2.3 % of 0.221 uA at the
+three corners and seven crossings; l_error 1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17
+and 1.18 % at fast_cold_low and slow_hot_high; Q at CODE 127 at rung 2 26.9 at slow; Q at CODE
+15 at rung 2 11.97 at tt; and, with bit 6 at 0.16 uS, the tank common mode 0.30, 0.21 and
+9.09 mV beyond its span after EN at tt, slow and fast, start-up 3.34, 3.90 and 2.25 us, the
+replica locked 1.28 us after EN at fast_cold_low, and power 391.1 uW at tt. At slow_cold_high
+Q at CODE 127 at rung 2 reads 10.3, with the kick reversed, as the row's kick cancelled most of
+the start-up ring and left too little to fit (the document "Integration accuracy").
+
+Bandpass find at CODE 0 kicked by the code change
+-------------------------------------------------
+With the DAC at 7 + CODE units, the bandpass bench at tt found the tank still ringing at 11.5 mV
+before its main kick, against 71.0 mV after it, and its post refused the record (schematic,
+``signoff sim``, commit b983410's circuit). The bench kicked the tank at CODE 0 to find f0 and
+then changed to the code nearest 1 MHz. A change of CODE scales the tail at once, and with it
+the current that the G_M returns for the state the tank holds, so the change itself kicks the
+tank; from 7 to 24 units it more than tripled the tail. The record showed it: about 7 mV of ring
+just before the change and 10 mV after it. A find kick of 0.1 V instead of 0.15 V left 12.1 mV.
+The find then ran at CODE 15, the code nearest 1 MHz at tt, so the change is a step of a few
+units, and the leftover fell to 3.6 and 1.9 mV at tt and slow. At fast the bench then ran into
+the start-up instead: the G_M starting at CODE 15 rings the tank at about 70 mV at 2 us, with a
+decay time of 2.8 us at Q 8.7, and 11.9 mV were left at the main kick at 8 us against 85.8 mV
+after it (CI run of b983410, stopped). Fix: the main kick comes at 10 us, 3.5 us after the code
+change, and the record runs to 16 us instead of 14 us. The leftover is 4.0, 0.4 and 6.6 mV at
+tt, slow and fast (``signoff sim``, schematic), and the bench takes about 30,000 Newton
+iterations more a run.
+
 Signal rings follow the supply
 ------------------------------
 The ring supply bench (ringsupply: bias, core and loop with the PLL closed, 20 mVpp at 1 MHz on

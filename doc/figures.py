@@ -16,7 +16,7 @@ from measure.waveform import period_average, read_wrdata, window
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 REF_PERIOD = 62.5e-9
-BANDPASS_MAIN_AT = 8e-6
+BANDPASS_MAIN_AT = 10e-6
 BANDPASS_SETTLE = 0.5e-6
 BANDPASS_LEFTOVER = 0.1
 TUNE_MID_CODE = 1

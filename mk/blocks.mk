@@ -50,11 +50,13 @@ $(ACCURACY_CORNERS:%=accuracy-%): accuracy-%:
 
 # ROWS AT A RESOLVING STEP AND AT THE TESTMODE CROSSINGS
 # Outside CI: rung 2 of the ladder for the rows of benches/accuracy.toml, and the testmode bench at
-# the crossings of benches/crossed.toml. Results in doc/accuracy.rst and doc/corners.rst.
+# the crossings of benches/crossed.toml. Results in doc/accuracy.rst and doc/corners.rst. At
+# slow_cold_high the kick is reversed: the tank still rings from start-up there, and the kick of the
+# other sign cancels most of that ring and leaves too little to fit.
 .PHONY: accuracy-rows crossed-testmode
 accuracy-rows:
 	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow --at code=127 --at rung=2 --out build/signoff/rows_q127_slow
-	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow_cold_high --at code=127 --at rung=2 \
+	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner slow_cold_high --at code=127 --at rung=2 --at kick=-0.65 \
 		--out build/signoff/rows_q127_slow_cold_high
 	$(SIGNOFF) sim benches/accuracy.toml ringdown --corner tt --at code=15 --at rung=2 --out build/signoff/rows_q15_tt
 

@@ -15,11 +15,12 @@ within 1.5 %) and settling, and the counter's bench, reset test and flow. Open: 
 its own ringing and whose circuit is likely short of it as well (at tt the ring supply bench reads the signal rings
 94 to 143 kHz/V apart for a supply ripple, against 20, in `signoff sim` runs on the schematic of 9d9d610's circuit);
 the compression point, whose bench does not yet trust its small-signal reference; the pull at 1 mV at slow; test
-mode in CI, which holds l_count outside it (schematic, `signoff sim` runs of the testmode bench on 9d9d610's
-circuit: 1.01, 3.88 and 4.7 % at tt, slow and fast); two items of the crossed corners; and the layout. The Q rows
-are printed as met but are not shown to be met yet, because the sign-off integration does not resolve Q: at tt the
-integration ladder reads Q at the 1 MHz code 9.7 to 9.9 at 0.05 ns (schematic, `signoff sim benches/accuracy.toml`
-on 9d9d610) where CI prints 10.0, and its rungs have not converged (the document "Integration accuracy"). The
+mode in CI, which holds l_count outside it (schematic, `signoff sim` runs of the testmode bench on b983410's
+circuit: 1.58, 0.19 and 0.09 % at tt, slow and fast); two items of the crossed corners; and the layout. The tail unit
+is 3/2 IBIAS/34 at every corner (b983410), so L follows from the counts, IBIAS and CODE. The Q rows are printed at the
+sign-off step, which does not resolve Q; at 0.05 ns steps Q at the 1 MHz code at tt (CODE 15) reads 11.97 and Q at
+CODE 127 26.9 at slow (schematic, `signoff sim benches/accuracy.toml` on b983410), and the integration ladder's rungs
+have not converged (the document "Integration accuracy"). The
 datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists
 every open item.
 
@@ -72,7 +73,7 @@ no figure for the row, with the reason on signoff/pending.
 | bandpass (dB), 9d9d610 | at least 15 | 25.8 | 25.4 | 21.4 | | met |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
 | psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
-| l_count (%), testmode outside CI | at most 10 | 1.01 | 3.88 | 4.7 | | open (outside CI); missed at ff, 1.08 V, -40 C (55.8) and ss, 1.32 V, 125 C (45.3) |
+| l_count (%), testmode outside CI, b983410 | at most 10 | 1.58 | 0.19 | 0.09 | | open (outside CI); 1.17 at ff, 1.08 V, -40 C and 1.18 at ss, 1.32 V, 125 C |
 | model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
@@ -110,20 +111,19 @@ CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures
 12.74 mV of 1 MHz in the bench's window, and 12.86 mV when the same deck and sample ran with the ripple set to zero
 (design failures, "Supply bench reads its own ringing").
 
-Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of 9d9d610): with the tail unit
-following the PLL's fine bias the codes span 0.8 to 1.6 MHz at all seven crossings, from 0.535 to 1.710 MHz at ss,
-1.08 V, 125 C to 0.553 to 1.835 MHz at ff, 1.08 V, -40 C and 0.668 to 2.137 MHz at ss, 1.08 V, -40 C with fast
-passives. At ff, 1.08 V and 125 C the PLL still does not lock, and at ss, 1.08 V and 125 C the tune bench's lock check
-runs out of record before the first kick; both are on signoff/pending.
-Three rows miss outside CI on the same circuit (`make accuracy-rows`, `make crossed-testmode`, schematic, commit f46489d).
-At 0.05 ns steps (rung 2 of the integration ladder) Q at CODE 127 reads 39.9 at slow and 46.7 at ss, 1.32 V, -40 C,
-against at most 30, and Q at CODE 18 at tt 9.70, against at least 10. L from the test-mode counts misses by 55.8 % at
-ff, 1.08 V, -40 C and 45.3 % at ss, 1.32 V, 125 C, because the tail unit follows the fine bias and the counts cannot
-give it. A fixed unit of 3 IBIAS/68 with more code-scaled loss met all of these but broke start-up, and was reverted
-(design failures, "A tail unit on the fine bias misses the highest Q and L from the counts").
+Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of b983410): with the tail unit
+fixed at 3/2 IBIAS/34 and the DAC at 7 + CODE units the codes span 0.8 to 1.6 MHz at all seven crossings, from 0.725 to
+3.168 MHz at ff, 1.08 V, -40 C to 1.687 MHz at CODE 127 at ss, 1.08 V, 125 C. At ff, 1.08 V and 125 C the PLL still
+does not lock, and at ss, 1.08 V and 125 C the tune bench's record is too short to fit f0 at CODE 0 (0.367 MHz from its
+crossings); both are on signoff/pending. Outside CI on the same circuit (`make accuracy-rows`, `make testmode`,
+`make crossed-testmode`, schematic): at 0.05 ns steps (rung 2 of the integration ladder) Q at CODE 127 reads 26.9 at
+slow and 10.3 at ss, 1.32 V, -40 C, against at most 30, and Q at CODE 15 (0.999 MHz) at tt 11.97, against at least 10.
+L from the test-mode counts agrees
+with the ramp within 1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17 and 1.18 % at ff, 1.08 V, -40 C and ss,
+1.32 V, 125 C.
 
 Block figures (schematic, `signoff sim` of the block benches, "Block measurements for the budgets"): K_VCO 8.3, 6.8 and 7.8 MHz/V at tt,
-slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0 and 127 within 3 % of its value at CODE 19.
+slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0, 15 and 127 within 2.7 % of 3/2 IBIAS/34 (b983410).
 
 ### Simulation budget
 
