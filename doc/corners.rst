@@ -7,9 +7,7 @@ adds these corners to signoff/tbpf.toml): tail for the G_M's DAC, cmfb, pll for 
 and bias, and tune for the tank, the G_M cells and the whole circuit. All figures are schematic, from
 ``signoff sim`` runs of commit b983410 on 2026-12-23, trapezoidal rule, whole-circuit decks at
 0.25 ns, except the pll figures, which are from runs of commit 9d9d610 (2026-12-21): the bias,
-core and loop cells that the pll bench holds are unchanged since. At fast_cold_low and
-slow_hot_low the tune runs were made before bit 6 of the code-scaled loss went from 0.16 to
-0.19 uS a unit, which moves Q at CODE 127 alone among these figures (marked *). The rows
+core and loop cells that the pll bench holds are unchanged since. The rows
 q_max_resolved (benches/accuracy.toml) and l_count_crossed (this configuration, through
 benches/testmode.toml) hold the highest code at a resolving step and L from the counts at the
 crossings where K_VCO is highest and lowest.
@@ -31,11 +29,11 @@ Figures that the rows of the specification and of the project bound:
 ==========================  ==============  ============  ============  ======================  ======================  =============  =============
 figure                      slow_cold_high  slow_hot_low  fast_hot_low  slow_mos_fast_passives  fast_mos_slow_passives  fast_cold_low  slow_hot_high
 ==========================  ==============  ============  ============  ======================  ======================  =============  =============
-f0 at CODE 0 (MHz)          0.496           n.m.          0.559         0.607                   0.427                   0.725          0.391
-f0 at CODE 127 (MHz)        2.189           1.687         2.594         2.659                   2.067                   3.168          1.829
+f0 at CODE 0 (MHz)          0.496           n.m.          0.559         0.607                   0.427                   0.729          0.391
+f0 at CODE 127 (MHz)        2.189           1.688         2.594         2.659                   2.067                   3.155          1.829
 code nearest 1 MHz          22              45            16            12                      30                      6              39
-Q there                     16.1            9.8           8.4           8.7                     13.4                    12.9           11.1
-Q at CODE 127               10.7            7.6 *         9.2           18.9                    8.6                     15.4 *         9.3
+Q there                     16.1            9.7           8.4           8.7                     13.4                    13.1           11.1
+Q at CODE 127               10.7            7.0           9.2           18.9                    8.6                     11.9           9.3
 lock (us), pll              1.79            2.61          11.90         1.54                    1.60                    1.22           1.99
 start-up (us), tune         3.9             3.1           20.1          3.9                     2.6                     3.4            3.2
 CMFB phase margin (deg)     74.2            77.4          74.2          75.7                    77.8                    74.6           77.7

@@ -55,12 +55,12 @@ fast     ff       1.32 V  125 C   bcs
 Characteristics
 ---------------
 
-All transistor figures in this table are from the schematic. Rows marked 9d9d610 are from the
-``.ci/run`` of that commit on a clean clone (``signoff run signoff/tbpf.toml``, 2026-12-21), in
-which the tail unit follows the PLL's fine bias. The other rows are from the ``.ci/run`` of commit
-921e210, before that change, and model figures are from the real-number model in that run or from
-``make model-records`` on its model parameters. The PLL, the rings and the tank are the same in
-both commits. The right-hand column gives the specification's limit where it has one.
+All transistor figures in this table are from the schematic. Rows marked 6b1b80b are from the
+``.ci/run`` of that commit on a clean clone (``signoff run signoff/tbpf.toml``, 2026-12-23), whose
+tail unit is 3/2 IBIAS/34 at every corner. The model's compression figures are from
+``make model-records`` on the model parameters of the ``.ci/run`` of commit 921e210, whose DAC
+spanned 14 + CODE units. The PLL, the rings and the tank are the same in both commits, and the
+code-scaled loss is not. The right-hand column gives the specification's limit where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -73,53 +73,53 @@ both commits. The right-hand column gives the specification's limit where it has
      - Limit
      - Source
    * - f0 at CODE 0 (MHz)
-     - 0.661
-     - 0.601
-     - 0.633
+     - 0.551
+     - 0.488
+     - 0.533
      - at most 0.8
-     - schematic, tune, 9d9d610
+     - schematic, tune, 6b1b80b
    * - f0 at CODE 127 (MHz)
-     - 2.087
-     - 1.919
-     - 2.137
+     - 2.477
+     - 2.136
+     - 2.506
      - at least 1.6
-     - schematic, tune, 9d9d610
+     - schematic, tune, 6b1b80b
    * - Code nearest 1 MHz, its f0 (MHz)
-     - 18, 0.997
-     - 25, 1.007
-     - 21, 1.022
+     - 16, 1.001
+     - 23, 1.019
+     - 18, 1.065
      -
-     - schematic, tune, 9d9d610
+     - schematic, tune, 6b1b80b; CODE 15 at tt at 0.05 ns
    * - Largest f0 step between codes (%)
-     - 3.54
-     - 3.55
-     - 3.55
+     - 6.90
+     - 6.90
+     - 6.90
      -
-     - model, every code
+     - model equation, CODE 0 to 1, f0 in proportion to sqrt(7 + CODE)
    * - Q at the code nearest 1 MHz
-     - 10.0
-     - 13.7, not resolved
-     - 8.2, not resolved
+     - 12.7
+     - 12.6, not resolved
+     - 8.5, not resolved
      - at least 10 at tt, 5 at every corner
-     - schematic, tune, 9d9d610; in doubt, see below
+     - schematic, tune, 6b1b80b; 11.97 at CODE 15 at 0.05 ns, see below
    * - Highest Q of CODE 0, the 1 MHz code and CODE 127
-     - 21.0
-     - 22.7
-     - 17.7
+     - 12.9
+     - 22.0
+     - 9.6
      - at most 30
-     - schematic, tune, 9d9d610; 39.9 at slow at 0.05 ns, see below
+     - schematic, tune, 6b1b80b; 26.9 at slow at 0.05 ns, see below
    * - Passband gain at f0, source to tank (dB)
-     - -3.2
-     - -4.8
-     - -5.4
+     - -3.7
+     - -3.3
+     - -4.6
      -
-     - schematic, bandpass, 9d9d610
+     - schematic, bandpass, 6b1b80b
    * - Gain at f0 over gain at 2 f0 (dB)
-     - 25.8
      - 25.4
-     - 21.4
+     - 26.6
+     - 22.0
      - at least 20 at tt, 15 at every corner
-     - schematic, bandpass, 9d9d610
+     - schematic, bandpass, 6b1b80b
    * - 1 dB compression, peak differential at the tank (mV)
      - not measured
      - not measured
@@ -133,11 +133,11 @@ both commits. The right-hand column gives the specification's limit where it has
      -
      - model, gain against amplitude
    * - Supply rejection, 1 MHz ripple, 3 mismatch samples (dB)
-     - 2.4, 5.2, -1.5
-     - 4.8, 5.6, 6.1
-     - 4.8, 9.1, 4.6
+     - 16.5, 11.5, 12.4
+     - 4.2, 6.8, 1.6
+     - 7.5, 6.0, 3.9
      - at least 20
-     - schematic, supply, 9d9d610; the bench's floor, see below
+     - schematic, supply, 6b1b80b; the bench's floor, see below
    * - Tank offset from ring mismatch (mV)
      - not measured
      - not measured
@@ -149,49 +149,49 @@ both commits. The right-hand column gives the specification's limit where it has
      - 7.17
      - 7.54
      -
-     - schematic, model bench
-   * - Tail unit current (uA), at the fine bias in lock
-     - 0.157
-     - 0.166
-     - 0.156
+     - schematic, model bench, 6b1b80b
+   * - Tail unit current (uA)
+     - 0.221
+     - 0.215
+     - 0.224
      -
-     - schematic, model bench, 9d9d610
+     - schematic, tail, 6b1b80b, at CODE 127; 3/2 IBIAS/34 by design
    * - Power at CODE 127, counter idle (uW)
-     - 329
-     - 288
-     - 404
+     - 391
+     - 325
+     - 474
      - at most 400 at tt
-     - schematic, tune, 9d9d610
+     - schematic, tune, 6b1b80b
    * - PLL lock from EN (us)
      - 1.48
      - 1.80
      - 1.28
      - at most 10
-     - schematic, pll
+     - schematic, pll, 6b1b80b
    * - Start-up from EN (us)
      - 3.34
      - 3.90
-     - 2.42
+     - 2.25
      - at most 20
-     - schematic, tune, 9d9d610
+     - schematic, tune, 6b1b80b
    * - Output settled to 2 % from EN (us)
-     - 19.9
-     - 22.5
-     - 12.3
+     - 20.6
+     - 22.1
+     - 6.0
      - at most 40
-     - model, model bench, 9d9d610
+     - model, model bench, 6b1b80b
    * - Model f0 against the transistors (%)
-     - 0.38
-     - 0.71
-     - 1.04
+     - 1.03
+     - 0.33
+     - 0.11
      - at most 5
-     - model bench, 9d9d610
+     - model bench, 6b1b80b
    * - CMFB phase margin (degrees)
-     - 77.0
-     - 75.6
-     - 74.1
+     - 76.8
+     - 75.0
+     - 74.7
      - at least 45
-     - schematic, cmfb, 9d9d610
+     - schematic, cmfb, 6b1b80b
    * - Area (mm2)
      - not drawn
      -
@@ -212,8 +212,10 @@ Curves
 
 The plots are generated by doc/figures.py from the records of the CI run of 921e210 and from the
 model's code sweeps (``python3 doc/figures.py RUN build/model``). They show the circuit before
-its tail unit followed the fine bias, and have not been drawn again for 9d9d610, whose f0 at
-CODE 0 and 127 sits 1 to 8 % higher at the three corners (table above).
+its tail unit followed the fine bias, and have not been drawn again since: on 6b1b80b, with the
+tail at 7 + CODE units, f0 at CODE 0 is 0.49 to 0.55 MHz and at CODE 127 2.14 to 2.51 MHz (table
+above). doc/figures.py now reads the bandpass bench's main kick at 10 us, so it takes records of
+6b1b80b or later.
 
 .. figure:: figures/tuning.png
 
@@ -280,9 +282,9 @@ Tank offset from ring mismatch
     ring-to-ring mismatch of 0.5 %.
 
 Area
-    Not drawn. The devices of the analog blocks take 0.039 mm2 by their drawn bodies (MIM
-    0.022 mm2, rppd 0.011 mm2, MOS gates 0.005 mm2), from ``python3 -m measure.area`` on the
-    schematic netlists of 9d9d610. The counter takes 17,900 um2 of standard cells, 1432 cells in
+    Not drawn. The devices of the analog blocks take 0.034 mm2 by their drawn bodies (MIM
+    0.022 mm2, rppd 0.007 mm2, MOS gates 0.005 mm2), from ``python3 -m measure.area`` on the
+    schematic netlists of 6b1b80b. The counter takes 17,900 um2 of standard cells, 1432 cells in
     0.054 mm2 of core, after the stock flow (flow bench, CI run of 921e210). The MIM can sit
     above the devices, but the counter alone already takes more than half of the 0.03 mm2 budget
     of the macro.

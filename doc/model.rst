@@ -66,9 +66,10 @@ Parameters
 
 The model bench extracts every parameter below at each corner from block benches of the same
 run, and leaves them in its run folder (tbpf_model_params.svh and model_parameters.json). The
-figures are from the model bench of the clean-clone CI run of 9d9d610 on the schematic, in which
-the tail unit follows the PLL's fine bias. The long records below were made on the parameters of
-921e210, whose rings, PLL and tank were the same and whose unit was IBIAS/34. The filter time constants, the late and arm delays, the test switch and the
+figures are from the model bench of the clean-clone CI run of 6b1b80b on the schematic, whose
+tail unit is 3/2 IBIAS/34 over 7 + CODE units. The long records below were made on the parameters of
+921e210, whose rings, PLL and tank were the same, whose unit was IBIAS/34 over 14 + CODE units and
+whose code-scaled loss was smaller. The filter time constants, the late and arm delays, the test switch and the
 CMFB stand-in are design values from the cells and are not extracted.
 
 ====================  ======================================  ==========  ==================  ==================  ==================
@@ -81,17 +82,17 @@ RING_OFFSET_HZ        ring P less ring N at equal control     model_ring  0.03 k
 K_B_HZ                fine share, from a 1 MHz REF step       model_ring  12.74 MHz/V         14.26 MHz/V         9.33 MHz/V
 VB_LOCK               vb at lock                              model_ring  0.577 V             0.758 V             0.437 V
 TAU_BIAS_S            bias start after EN                     model_ring  0.48 us             0.65 us             0.32 us
-I_UNIT_A              tail unit at CODE 0                     model_tank  0.1573 uA           0.1667 uA           0.1569 uA
-I_UNIT_TOP_A          tail unit at CODE 127                   model_tank  0.1565 uA           0.1651 uA           0.1587 uA
-C_DIFF_F              C_T with the pin loads at CODE 0        model_tank  10.64 pF            11.61 pF            9.66 pF
-C_BIT3_F to C_BIT6_F  C_T added by CODE bits 3 to 6           model_tank  -0.03 to 0.01 pF    -0.03 to -0.01 pF   -0.03 to 0.04 pF
+I_UNIT_A              tail unit at CODE 0                     model_tank  0.2219 uA           0.2177 uA           0.2258 uA
+I_UNIT_TOP_A          tail unit at CODE 127                   model_tank  0.2206 uA           0.2147 uA           0.2235 uA
+C_DIFF_F              C_T with the pin loads at CODE 0        model_tank  10.53 pF            11.52 pF            9.55 pF
+C_BIT3_F to C_BIT6_F  C_T added by CODE bits 3 to 6           model_tank  -0.02 to 0.02 pF    -0.02 to 0.01 pF    -0.02 to 0.03 pF
 R_IN_OHM              each input resistor                     model_tank  133.0 kOhm          144.9 kOhm          122.2 kOhm
-G_FIXED_S             between the nodes at CODE 0             model_tank  4.86 uS             4.47 uS             5.55 uS
-G_BIT3_S              loss added by CODE bit 3                model_tank  0.69 uS             0.61 uS             0.80 uS
-G_BIT4_S              loss added by CODE bit 4                model_tank  1.74 uS             1.53 uS             1.98 uS
-G_BIT5_S              loss added by CODE bit 5                model_tank  4.28 uS             3.50 uS             4.80 uS
-G_BIT6_S              loss added by CODE bit 6                model_tank  8.43 uS             6.28 uS             9.37 uS
-TAU_LOOP_S            loop delay, from the net loss           ring-down   10.73 ns            9.94 ns             8.53 ns
+G_FIXED_S             between the nodes at CODE 0             model_tank  2.83 uS             2.76 uS             3.22 uS
+G_BIT3_S              loss added by CODE bit 3                model_tank  1.92 uS             1.79 uS             1.92 uS
+G_BIT4_S              loss added by CODE bit 4                model_tank  3.86 uS             3.36 uS             3.91 uS
+G_BIT5_S              loss added by CODE bit 5                model_tank  7.65 uS             5.95 uS             7.81 uS
+G_BIT6_S              loss added by CODE bit 6                model_tank  16.68 uS            10.25 uS            17.41 uS
+TAU_LOOP_S            loop delay, from the net loss           ring-down   8.63 ns             8.49 ns             5.95 ns
 ====================  ======================================  ==========  ==================  ==================  ==================
 
 We take K_VCO from the difference of the two rings only, and give both rings that value. The

@@ -46,41 +46,39 @@ every open item.
 
 ## Results
 
-Transistor figures are from the schematic and model figures from the real-number model. Commit 9d9d610 made the
-tail unit follow the PLL's fine bias (the document "Crossed corners"). The rows marked 9d9d610 are from the clean-clone
-`.ci/run` of that commit (`signoff run signoff/tbpf.toml`, 2026-12-21, trapezoidal rule, whole-circuit decks at
-0.25 ns steps), taken from its benches as they ended, before its verdict line. The other rows are from the clean-clone `.ci/run` of 921e210, before that change, whose rows
-ended with 22 of 28 items passed and the rest on signoff/pending. In that run the planted G_M swap made the model
-bench stop at fast, which commit 8e0d398 mends (design failures, "Model bench stopped on the G_M swap at fast"); on a
-clean clone of b538f27, `signoff run --only faults` printed model_f0 29.6, 28.6 and 28.2 % under the swap, lock 8.5,
-11.9 and 11.9 us under the filter fault and 24 failures under the window fault. The model column is the real-number
-model at tt from `make model-records` on the model parameters of 921e210. "n.m." means that the bench ran but printed
-no figure for the row, with the reason on signoff/pending.
+Transistor figures are from the schematic and model figures from the real-number model. Commit b983410 fixed the tail
+unit at 3/2 IBIAS/34 over 7 + CODE units (design failures, "A tail unit on the fine bias misses the highest Q and L from
+the counts"). The rows marked 6b1b80b are from the clean-clone `.ci/run` of that commit (`signoff run signoff/tbpf.toml`,
+2026-12-23, trapezoidal rule, whole-circuit decks at 0.25 ns steps). The other rows are from the clean-clone `.ci/run`
+of 921e210, whose rows ended with 22 of 28 items passed and the rest on signoff/pending. The model column is the
+real-number model at tt from `make model-records` on the model parameters of 921e210, whose DAC spanned 14 + CODE units,
+so its f0 and Q at the end codes are not those of this circuit. "n.m." means that the bench ran but printed no figure
+for the row, with the reason on signoff/pending.
 
 | Row | Limit | tt | slow | fast | model, tt | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0_low (MHz), 9d9d610 | at most 0.8 | 0.661 | 0.601 | 0.633 | 0.635 | met |
-| f0_high (MHz), 9d9d610 | at least 1.6 | 2.087 | 1.919 | 2.137 | 2.009 | met |
-| q_1mhz_typ, 9d9d610 | at least 10 | 10.0 | | | 11.9 (fitted) | met in CI; 9.70 at 0.05 ns steps (see below) |
-| q_1mhz, 9d9d610 | at least 5 | 10.0 (CODE 18) | 13.7 (CODE 25) | 8.2 (CODE 21) | | met, not resolved at slow and fast (see below) |
-| q_max, 9d9d610 | at most 30, no oscillation | 21.0 | 22.7 | 17.7 | 32.3 | met in CI; missed at 0.05 ns steps, 39.9 at slow (see below) |
-| startup (us), 9d9d610 | at most 20 | 3.34 | 3.90 | 2.42 | | met |
-| lock (us), 9d9d610 | at most 10 | 1.48 | 1.80 | 1.28 | | met |
-| settle (us), model, 9d9d610 | at most 40 | 19.9 | 22.5 | 12.3 | | met |
-| cmfb_pm (deg), 9d9d610 | at least 45 | 77.0 | 75.6 | 74.1 | | met |
-| power (uW), 9d9d610 | at most 400 | 329.1 | | | | met |
-| bandpass_typ (dB), 9d9d610 | at least 20 | 25.8 | | | | met |
-| bandpass (dB), 9d9d610 | at least 15 | 25.8 | 25.4 | 21.4 | | met |
+| f0_low (MHz), 6b1b80b | at most 0.8 | 0.551 | 0.488 | 0.533 | 0.635 | met |
+| f0_high (MHz), 6b1b80b | at least 1.6 | 2.477 | 2.136 | 2.506 | 2.009 | met |
+| q_1mhz_typ, 6b1b80b | at least 10 | 12.7 (CODE 16) | | | 11.9 (fitted) | met; 11.97 at CODE 15 at 0.05 ns steps |
+| q_1mhz, 6b1b80b | at least 5 | 12.7 (CODE 16) | 12.6 (CODE 23) | 8.5 (CODE 18) | | met, not resolved at slow and fast |
+| q_max, 6b1b80b | at most 30, no oscillation | 12.9 | 22.0 | 9.6 | 32.3 | met; 26.9 at slow at 0.05 ns steps |
+| startup (us), 6b1b80b | at most 20 | 3.34 | 3.90 | 2.25 | | met |
+| lock (us), 6b1b80b | at most 10 | 1.48 | 1.80 | 1.28 | | met |
+| settle (us), model, 6b1b80b | at most 40 | 20.6 | 22.1 | 6.0 | | met |
+| cmfb_pm (deg), 6b1b80b | at least 45 | 76.8 | 75.0 | 74.7 | | met |
+| power (uW), 6b1b80b | at most 400 | 391.1 | | | | met |
+| bandpass_typ (dB), 6b1b80b | at least 20 | 25.4 | | | | met |
+| bandpass (dB), 6b1b80b | at least 15 | 25.4 | 26.6 | 22.0 | | met |
 | p1db_low, p1db_high (mV) | at least 80 | n.m. | n.m. | n.m. | 200 at CODE 20 | open |
-| psr (dB), 3 samples a corner, 9d9d610 | at least 20 | 2.4, 5.2, -1.5 | 4.8, 5.6, 6.1 | 4.8, 9.1, 4.6 | | open (bench floor) |
+| psr (dB), 3 samples a corner, 6b1b80b | at least 20 | 16.5, 11.5, 12.4 | 4.2, 6.8, 1.6 | 7.5, 6.0, 3.9 | | open (bench floor) |
 | l_count (%), testmode outside CI, b983410 | at most 10 | 1.58 | 0.19 | 0.09 | | open (outside CI); 1.17 at ff, 1.08 V, -40 C and 1.18 at ss, 1.32 V, 125 C |
-| model_f0 (%), 9d9d610 | at most 5 | 0.38 | 0.71 | 1.04 | | met |
+| model_f0 (%), 6b1b80b | at most 5 | 1.03 | 0.33 | 0.11 | | met |
 | counter_bench, counter_reset | 0 | 0, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | slack_slow, slack_fast (ns) | at least 0 | 0.278, 0.118 | | | | met |
 
-The model's f0 is compared at the code nearest 1 MHz of each corner (CODE 18, 24 and 18 in the CI run of 9d9d610),
-where the transistor ring-down of the model bench gives 1.0014, 0.9873 and 0.9851 MHz. The model takes its loop delay
+The model's f0 is compared at the code nearest 1 MHz of each corner (CODE 15, 22 and 16 in the CI run of 6b1b80b),
+where the transistor ring-down of the model bench gives 0.9982, 0.9917 and 1.0146 MHz. The model takes its loop delay
 from that ring-down's Q, so its Q there is fitted, and away from that code it is no prediction: at CODE 127 it read
 32.3 against the tune bench's 15.8 in the CI run of 921e210 (model_q_codes on signoff/pending). The counter and flow figures are from the counter's bench in Icarus
 and Verilator on the model and from the stock OpenROAD flow (doc/counter.rst).
@@ -89,31 +87,27 @@ The project's own rows from the design review of the first cut:
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| pull_small (%) | at most 10 | 2.3 | 15.8 | 0.3 | open |
-| pull_step (%) | at most 10 | 0.5 | 1.3 | 0.5 | met |
-| tail_unit (%), 9d9d610 | at most 3 | 0.54 | 0.64 | 1.87 | met |
-| cm_startup (mV), 9d9d610 | at most 100 | 0.29 | 0.19 | 5.12 | met |
-| cmfb_static (mV), 9d9d610 | at most 5 | 0.30 | 0.64 | 0.29 | met |
-| test_exit (mV), 9d9d610 | at most 50 | 20.2 (6.4 at CODE 19), with VTEST at OUTN's level as TEST falls | | | met |
+| pull_small (%), 6b1b80b | at most 10 | 2.3 | 15.8 | 0.3 | open |
+| pull_step (%), 6b1b80b | at most 10 | 0.5 | 1.3 | 0.5 | met |
+| tail_unit (%), 6b1b80b | at most 3 | 0.56 | 2.68 | 2.34 | met |
+| cm_startup (mV), 6b1b80b | at most 100 | 0.30 | 0.21 | 9.07 | met |
+| cmfb_static (mV), 6b1b80b | at most 5 | 0.30 | 0.69 | 0.29 | met |
+| test_exit (mV), 6b1b80b | at most 50 | 14.8 (5.7 at CODE 15), with VTEST at OUTN's level as TEST falls | | | met |
 
-The planted PLL filter fault is caught by the row lock and the counter's window fault by counter_bench in the same
-run. The G_M swap moved model_f0 to 29.6 and 28.6 % at tt and slow in that run, and to 28.2 % at fast in a run of
-the mended bench on a patched copy. Every Q is fitted over the same band of tank swing, 40 to 20 mV. At 0.25 ns
-steps a single fit moves by about 8 % with the kick's timing against REF, and runs made for the design review
-(section "Review of the second landing") on the circuit of 7d11603 read Q at tt, CODE 20 between 9.4 and 10.9 at 0.1 and
-0.05 ns steps, below the 11.1 that the CI run of 921e210 printed there (q_accuracy on signoff/pending). The CI run
-of 9d9d610 printed 10.0 at CODE 18. Its q_max rose at every corner (15.8, 14.9 and 11.2 before), but one ring-down
-at CODE 127 with the same kick and the sign-off options (a scratch deck, schematic) read 20.1 on f3f88e5 and 21.4 on
-9d9d610 at tt, so most of that rise is the single fit's scatter and not the circuit. At slow and fast, finer integration
-moves Q by far more than 10 %, so Q at 1 MHz there and the highest Q at every corner are not resolved and should
-not be used to size the channel's bandwidth or settling. In the CI run of 921e210 the bandpass bench found Q 14.7 at
-CODE 23 (f0 1.039 MHz) against the tune bench's 11.1 at CODE 20. The psr figures are the supply bench's floor: in the CI run of 9d9d610 at tt, sample 3, the tank held
-12.74 mV of 1 MHz in the bench's window, and 12.86 mV when the same deck and sample ran with the ripple set to zero
-(design failures, "Supply bench reads its own ringing").
+In the CI run of 6b1b80b the planted PLL filter fault moved lock to 8.5 to 11.9 us (caught by the row lock), the G_M
+swap moved model_f0 to 29.0 to 30.2 % at the three corners, and the counter's window fault failed 24 checks of
+counter_bench. Every Q is fitted over the same band of tank swing, 40 to 20 mV. At 0.25 ns steps a single fit moves by
+about 8 % with the kick's timing against REF, and at slow the sign-off step reads Q at the top code low (22.0 in CI,
+26.9 at 0.05 ns), so Q at 1 MHz at slow and fast and the highest Q at every corner are not resolved by the CI figures
+and should not be used to size the channel's bandwidth or settling (q_accuracy on signoff/pending). In the same run
+the bandpass bench found Q 13.8 at CODE 16 (f0 1.011 MHz) at tt against the tune bench's 12.7 at CODE 16 (1.001 MHz).
+The psr figures are the supply bench's floor: in the CI run of 9d9d610 at tt, sample 3, the tank held 12.74 mV of
+1 MHz in the bench's window, and 12.86 mV when the same deck and sample ran with the ripple set to zero (design
+failures, "Supply bench reads its own ringing").
 
 Crossed corners (the document "Crossed corners", `make crossed`, outside CI, schematic of b983410): with the tail unit
-fixed at 3/2 IBIAS/34 and the DAC at 7 + CODE units the codes span 0.8 to 1.6 MHz at all seven crossings, from 0.725 to
-3.168 MHz at ff, 1.08 V, -40 C to 1.687 MHz at CODE 127 at ss, 1.08 V, 125 C. At ff, 1.08 V and 125 C the PLL still
+fixed at 3/2 IBIAS/34 and the DAC at 7 + CODE units the codes span 0.8 to 1.6 MHz at all seven crossings, from 0.729 to
+3.155 MHz at ff, 1.08 V, -40 C to 1.688 MHz at CODE 127 at ss, 1.08 V, 125 C. At ff, 1.08 V and 125 C the PLL still
 does not lock, and at ss, 1.08 V and 125 C the tune bench's record is too short to fit f0 at CODE 0 (0.367 MHz from its
 crossings); both are on signoff/pending. Outside CI on the same circuit (`make accuracy-rows`, `make testmode`,
 `make crossed-testmode`, schematic): at 0.05 ns steps (rung 2 of the integration ladder) Q at CODE 127 reads 26.9 at
@@ -128,26 +122,23 @@ slow and fast, replica range 12.9 to 21.9 MHz at tt, tail unit at CODE 0, 15 and
 ### Simulation budget
 
 The budget is a count: at most 7 million Newton iterations in one `signoff run`, core-only benches counted at half,
-faults included. The clean-clone `.ci/run` of 9d9d610 took 7.71 million iterations, 6.59 million counted, in the
-benches that ended; compress at tt reached its 45-minute time-out and printed no count, and at the 0.47 million of
-its other corners the run would have counted about 7.06 million, 1 % over (cpu_budget on signoff/pending). That day
-the machine ran about 1.5 times slower per CPU-second than for the CI run of 921e210 (tune at tt 1706 against 1162
-CPU-s for a deck of the same length), and the run took 114 of CI's 120 minutes, with 645 CPU-minutes of ngspice
-analysis on eight cores besides the timed-out run. Iterations and time points come from `rusage all` in each deck.
+faults included. The clean-clone `.ci/run` of 6b1b80b took 8.28 million iterations, 7.15 million counted, 2 % over
+(cpu_budget on signoff/pending), and every bench ended, compress included. It took 66 of CI's 120 minutes on eight
+cores. Iterations and time points come from `rusage all` in each deck, and CPU-seconds are of that run.
 
 | Bench | Circuit | Simulated us a run | Runs | Time points a run | Newton iterations a run | Iterations a us | CPU s a run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tune | whole | 20.2 | 3 | 85,000 | 297,000 to 311,000 | 15,100 | 1706 to 1868 |
-| bandpass | whole | 14 | 3 | 59,000 | 205,000 to 212,000 | 14,900 | 1144 to 1213 |
-| supply | whole | 15.5 | 9 | 65,500 | 227,000 to 237,000 | 15,000 | 1208 to 1642 |
-| compress | whole | 30.8 | 2 of 3 | 130,000 | 455,000 to 480,000 | 15,200 | 2359 to 2660 |
-| testexit | whole | 12.5 | 1 | 52,700 | 186,000 | 14,900 | 899 |
-| pull | core, loop, bias; 0.2 ns steps | 24 | 3 | 125,000 | 413,000 to 435,000 | 17,800 | 1211 to 1238 |
-| pll | core, loop, bias; 0.5 ns steps | 12 | 3 | 28,000 | 118,000 to 128,000 | 10,300 | 544 to 619 |
-| pll, planted fault | core, loop, bias | 12 | 3 | 28,000 | 122,000 to 129,000 | 10,400 | 338 to 357 |
-| model: ring | core, loop, bias; 0.5 ns steps | 4.3 | 3 | 8,600 | 37,000 to 40,000 | 9,000 | 173 to 205 |
-| model: tank and tail | tank, G_M, CMFB, bias, core at rest; 10 ns steps | 36 | 3 | 3,700 | 7,600 to 7,700 | 210 | 72 to 84 |
-| model: ring-down | whole | 7.4 | 3 | 31,000 | 107,000 to 109,000 | 14,700 | 583 to 634 |
+| tune | whole | 20.2 | 3 | 85,000 | 297,000 to 311,000 | 15,100 | 823 to 856 |
+| bandpass | whole | 16 | 3 | 67,500 | 235,000 to 245,000 | 15,000 | 791 to 839 |
+| supply | whole | 15.5 | 9 | 65,500 | 226,000 to 237,000 | 15,000 | 642 to 726 |
+| compress | whole | 30.8 | 3 | 130,000 | 452,000 to 480,000 | 15,200 | 1308 to 1346 |
+| testexit | whole | 12.5 | 1 | 52,700 | 187,000 | 15,000 | 665 |
+| pull | core, loop, bias; 0.2 ns steps | 24 | 3 | 125,000 | 413,000 to 435,000 | 17,800 | 896 to 924 |
+| pll | core, loop, bias; 0.5 ns steps | 12 | 3 | 28,000 | 118,000 to 128,000 | 10,300 | 199 to 219 |
+| pll, planted fault | core, loop, bias | 12 | 3 | 28,000 | 122,000 to 129,000 | 10,400 | 195 to 233 |
+| model: ring | core, loop, bias; 0.5 ns steps | 4.3 | 3 | 8,600 | 37,700 to 40,100 | 9,000 | 66 to 69 |
+| model: tank and tail | tank, G_M, CMFB, bias, core at rest; 10 ns steps | 36 | 3 | 3,700 | 7,900 to 8,300 | 220 | 28 to 32 |
+| model: ring-down | whole | 7.4 | 3 | 31,000 | 110,000 to 112,000 | 15,000 | 360 to 375 |
 | model, planted fault | as the model | | 3 | | 154,000 a corner | | |
 
 cmfb and tail (.ac and .op) take a few seconds, and the logic bench and the flow run no ngspice (about 1 and 3
