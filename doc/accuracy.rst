@@ -77,7 +77,8 @@ Q at CODE 127 at most 30 at slow and slow_cold_high (ss, 1.32 V, -40 C, wcs), an
 q_1mhz_resolved, Q at the code nearest 1 MHz at least 10 at tt. ``make accuracy-rows`` runs
 them. Note that ``signoff sim`` judges each run against both rows, so only the row whose code
 and corner the run has applies. Figures from ``signoff sim benches/accuracy.toml ringdown`` on
-the schematic of commit b983410 (2026-12-23):
+the schematic of commit b983410 (2026-12-23). The runs at tt were made before bit 6 of the
+code-scaled loss went from 0.16 to 0.19 uS a unit, a branch that is switched off at CODE 15 and 16:
 
 =====================  ====  ============  ========  ============
 row, corner            CODE  Q             f0 (MHz)  status

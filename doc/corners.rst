@@ -7,7 +7,8 @@ adds these corners to signoff/tbpf.toml): tail for the G_M's DAC, cmfb, pll for 
 and bias, and tune for the tank, the G_M cells and the whole circuit. All figures are schematic, from
 ``signoff sim`` runs of commit b983410 on 2026-12-23, trapezoidal rule, whole-circuit decks at
 0.25 ns, except the pll figures, which are from runs of commit 9d9d610 (2026-12-21): the bias,
-core and loop cells that the pll bench holds are unchanged since. The rows
+core and loop cells that the pll bench holds are unchanged since. The cmfb, tail and testmode
+runs were made before bit 6 of the code-scaled loss went from 0.16 to 0.19 uS a unit. The rows
 q_max_resolved (benches/accuracy.toml) and l_count_crossed (this configuration, through
 benches/testmode.toml) hold the highest code at a resolving step and L from the counts at the
 crossings where K_VCO is highest and lowest.

@@ -244,7 +244,8 @@ Q and the integration
     The sign-off integration does not resolve the gyrator's Q. At 0.25 ns steps a single fit
     moves by about 8 % with the kick's timing against REF, and at slow it reads Q at the top code
     low. Ring-downs at 0.05 ns steps (rung 2 of the integration ladder, one kick,
-    ``make accuracy-rows``, schematic, commit b983410) read Q 26.9 at CODE 127 at slow, against
+    ``make accuracy-rows``, schematic, commit b983410; the runs at tt with bit 6 of the loss at
+    0.16 uS a unit, which is off there) read Q 26.9 at CODE 127 at slow, against
     the specification's 30, and 11.97 at CODE 15 (0.999 MHz) at tt, against its 10; CODE 16
     (1.021 MHz) reads 10.12 there. At ss, 1.32 V, -40 C Q at CODE 127 reads 10.3 (the document
     "Integration accuracy"). The ladder
@@ -268,7 +269,8 @@ Supply rejection
 Test mode
     testmode runs outside CI. L from the test-mode counts agrees with L from the ramp within
     1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17 and 1.18 % at ff, 1.08 V, -40 C and ss,
-    1.32 V, 125 C (``make testmode``, ``make crossed-testmode``, schematic, commit b983410), with
+    1.32 V, 125 C (``make testmode``, ``make crossed-testmode``, schematic, commit b983410's circuit
+    with bit 6 of the code-scaled loss at 0.16 uS a unit, a branch that is off at CODE 15), with
     the tail unit taken as 3/2 IBIAS/34 = 0.221 uA at every corner.
 
 Compression

@@ -736,10 +736,10 @@ copies 3.5 % high; on the pin's cascode they sit at the diodes' level. Bit 6 of 
 code-scaled loss then went from 0.16 to 0.19 uS a unit, as Q at CODE 127 at slow read 28.9 at
 rung 2 with 0.16.
 
-With the fix (schematic, ``signoff sim``): tail unit within -2.8 to +2.3 % of 0.221 uA at the
-three corners and seven crossings; l_error 1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17
-and 1.18 % at fast_cold_low and slow_hot_high; Q at CODE 127 at rung 2 26.9 at slow; Q at CODE
-15 at rung 2 11.97 at tt; and, with bit 6 at 0.16 uS, the tank common mode 0.30, 0.21 and
+With the fix (schematic, ``signoff sim``): Q at CODE 127 at rung 2 26.9 at slow; and, with bit 6
+still at 0.16 uS (off at CODE 15), tail unit within -2.8 to +2.3 % of 0.221 uA at the three
+corners and seven crossings, l_error 1.58, 0.19 and 0.09 % at tt, slow and fast and 1.17 and
+1.18 % at fast_cold_low and slow_hot_high, Q at CODE 15 at rung 2 11.97 at tt, the tank common mode 0.30, 0.21 and
 9.09 mV beyond its span after EN at tt, slow and fast, start-up 3.34, 3.90 and 2.25 us, the
 replica locked 1.28 us after EN at fast_cold_low, and power 391.1 uW at tt. At slow_cold_high
 Q at CODE 127 at rung 2 reads 10.3, with the kick reversed, as the row's kick cancelled most of

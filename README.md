@@ -16,10 +16,10 @@ its own ringing and whose circuit is likely short of it as well (at tt the ring 
 94 to 143 kHz/V apart for a supply ripple, against 20, in `signoff sim` runs on the schematic of 9d9d610's circuit);
 the compression point, whose bench does not yet trust its small-signal reference; the pull at 1 mV at slow; test
 mode in CI, which holds l_count outside it (schematic, `signoff sim` runs of the testmode bench on b983410's
-circuit: 1.58, 0.19 and 0.09 % at tt, slow and fast); two items of the crossed corners; and the layout. The tail unit
+circuit with bit 6 of the loss at 0.16 uS, off at CODE 15: 1.58, 0.19 and 0.09 % at tt, slow and fast); two items of the crossed corners; and the layout. The tail unit
 is 3/2 IBIAS/34 at every corner (b983410), so L follows from the counts, IBIAS and CODE. The Q rows are printed at the
 sign-off step, which does not resolve Q; at 0.05 ns steps Q at the 1 MHz code at tt (CODE 15) reads 11.97 and Q at
-CODE 127 26.9 at slow (schematic, `signoff sim benches/accuracy.toml` on b983410), and the integration ladder's rungs
+CODE 127 26.9 at slow (schematic, `signoff sim benches/accuracy.toml` on b983410, the tt run with bit 6 at 0.16 uS), and the integration ladder's rungs
 have not converged (the document "Integration accuracy"). The
 datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the main figures and curves, and signoff/pending lists
 every open item.
