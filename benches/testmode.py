@@ -13,6 +13,7 @@ from measure import spice
 from measure.inductance import (error_pct, inductance_from_counts, inductance_from_steps,
                                 kvco_from_counts, tail_from_inductance)
 from measure.lock import rising_edges
+from measure.modelfit import FIXED_UNITS
 from measure.waveform import read_wrdata, uniform, window
 
 CODE = 15
@@ -21,7 +22,6 @@ CELLS = 5
 # block's device current IBIAS/34 at every corner, and the tail is 7 + CODE units.
 IBIAS = 5e-6
 TAIL_UNIT = 1.5 * IBIAS / 34
-FIXED_UNITS = 7
 REF_PERIOD = 62.5e-9
 COUNT_WINDOW = 256 * REF_PERIOD
 DRAIN_LIMIT = 16 * REF_PERIOD

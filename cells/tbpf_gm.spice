@@ -144,9 +144,9 @@ xcell4 xor4 xorb4 vgn vgc tankp tankn vss tbpf_gm_cell
 * The loop delay gives the tank a negative conductance in proportion to I_tail, largest at slow and
 * cold, so the switched branches add about as much loss with every unit of CODE. The fixed branch
 * sets Q near 1 MHz. Bit 6 takes a larger unit, because the negative conductance grows with f0
-* squared and the top codes at slow ring highest. They are resistors, because a diode pair would compress within 80 mV. Each
-* branch is split at a switch on the tank common mode. Codes below 8 switch nothing, as a unit
-* there would be a 6 MOhm resistor.
+* squared and the top codes at slow ring highest. They are resistors, because a diode pair would
+* compress within 80 mV. Each branch is split at a switch on the tank common mode. Codes below 8
+* switch nothing, as a unit there would be a 6 MOhm resistor.
 xlossfp tankp lossf vss rppd w=0.5u l=545.8u b=0             $ 1.8 uS, fixed
 xlossfn lossf tankn vss rppd w=0.5u l=545.8u b=0
 xloss3p tankp loss3p vss rppd w=0.5u l=769.0u b=0             $ 8 units of 0.16 uS

@@ -30,8 +30,8 @@ crossed: cosim
 
 # INTEGRATION LADDER
 # Outside CI. The ringdown bench at each rung and kick phase, at the codes nearest 1 MHz (tt from
-# the ringdown at rung 2, slow and fast scaled from the tail current that the CI run of 9d9d610
-# found there) and at both ends. Results in doc/accuracy.rst with the run.
+# the ringdown at rung 2, slow as the model and bandpass benches and fast as tune picked them in
+# the CI run of 6b1b80b) and at both ends. Results in doc/accuracy.rst with the run.
 ACCURACY_CORNERS := tt slow fast
 ACCURACY_CODES_tt := 0,15,127
 ACCURACY_CODES_slow := 0,22,127
